@@ -48,7 +48,8 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 
 ## Open on the whole circuit
 
-These were seen in the whole-circuit trim bench of the CI run of this landing and are not fixed yet.
+These were seen in the whole-circuit benches of the first landing's CI run, at reltol 1e-3 with a 50 ns time-step limit, and are not fixed in the committed benches yet.
 
-- **V1 flips during φ2, while the DAC is connected.** In the tt trim capture both integrators step by up to 0.157 V at the end of φ2, in the direction of the next decision, and the 64-cycle β fit then ranges from -0.03 to 0.09 against about 0.011 from the hold decay. A 33-cycle diagnosis run at tt (a private deck, not committed) timed every φ2 to φ1 boundary. In the bad cycles V1 changes about 2.2 ns before P2 falls, while the flash is held in reset, against 3.5 ns after P2 falls in good cycles. P2B is off within 0.2 ns and STRB rises 1.9 ns after P2 falls, so the clocks are not the cause. The StrongARM now has a standing tail, and during reset its outputs sag under a large input imbalance (X moves by up to 0.3 V in φ2) until a buffer trips and sets the NOR latch. Planned fix: gate the latch's set and reset inputs with the strobe, so the latch can only change while the comparator evaluates.
-- **Trim counts far too low.** The counts came out between 1 and 12 against about 26. In the 60-cycle debug run the trim comparator switched near 0.46 V instead of 0.375 V for the plus sign. Its own bench gives 0.5 mV of offset at reltol = 1e-4 and a 5 ns step limit, while the whole-circuit benches run at reltol = 1e-3 with a 50 ns step limit to save CPU time, so the regeneration is likely stepped over. Planned fix: a breakpoint at the trim strobe, or a tighter step limit during it.
+- **Decisions stepped over by the simulator.** The V1 flips inside φ2 and the trim counts of 1 to 22 came from the 50 ns step limit, not from a latch fault, so the planned strobe gating of the latch is dropped. With only the limit changed to 2 ns, the tt trim bench counted N+ = 24 and N- = 25 with β̂ 11.7 % above the fitted β (`signoff sim signoff/modulator.toml trim --corner tt --samples 0`, 7.3 CPU-minutes). The tt modulator bench at 2 ns took 59 CPU-minutes and still withheld its SNDR for 162 wrong flash codes. The fix is a 2 ns limit in both benches, taken once a convergence run at a 0.5 ns limit has shown the same decisions.
+- **Flash thresholds follow the common mode of X.** The four-input StrongARMs move their thresholds with the difference between X's common mode and the ladder midpoint, which is what the 162 wrong codes at tt are. The fix under way is a switched-capacitor front end on each flash comparator (the trim comparator's front end as its own cell) with the flash strobe delayed about 30 ns into φ1. In sequencer_cosim that strobe rose 27 to 36 ns after φ1 over the four corners with the non-overlap at 2.32 ns or more. It has not yet been run in the whole circuit.
+- **Precharge start error.** The precharge ends about 4.9 cycles of decay short of Vref, while the presets (1 and 2) assume 1.5. That bias is most of the 11.7 % at tt.
