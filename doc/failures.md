@@ -51,5 +51,5 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 These were seen in the whole-circuit benches of the first landing's CI run, at reltol 1e-3 with a 50 ns time-step limit, and are not fixed in the committed benches yet.
 
 - **Decisions stepped over by the simulator.** The V1 flips inside φ2 and the trim counts of 1 to 22 came from the 50 ns step limit, not from a latch fault, so the planned strobe gating of the latch is dropped. With only the limit changed to 2 ns, the tt trim bench counted N+ = 24 and N- = 25 with β̂ 11.7 % above the fitted β (`signoff sim signoff/modulator.toml trim --corner tt --samples 0`, 7.3 CPU-minutes). The tt modulator bench at 2 ns took 59 CPU-minutes and still withheld its SNDR for 162 wrong flash codes. The fix is a 2 ns limit in both benches, taken once a convergence run at a 0.5 ns limit has shown the same decisions.
-- **Flash thresholds follow the common mode of X.** The four-input StrongARMs move their thresholds with the difference between X's common mode and the ladder midpoint, which is what the 162 wrong codes at tt are. The fix under way is a switched-capacitor front end on each flash comparator (the trim comparator's front end as its own cell) with the flash strobe delayed about 30 ns into φ1. In sequencer_cosim that strobe rose 27 to 36 ns after φ1 over the four corners with the non-overlap at 2.32 ns or more. It has not yet been run in the whole circuit.
-- **Precharge start error.** The precharge ends about 4.9 cycles of decay short of Vref, while the presets (1 and 2) assume 1.5. That bias is most of the 11.7 % at tt.
+- **Flash thresholds follow the common mode of X.** The four-input StrongARMs move their thresholds with the difference between X's common mode and the ladder midpoint. The review of the first landing traced the wrong codes to this, and the 162 at tt above agree with it, but we have not traced them ourselves. The fix under way is a switched-capacitor front end on each flash comparator (the trim comparator's front end as its own cell) with the flash strobe delayed about 30 ns into φ1. In sequencer_cosim that strobe rose 27 to 36 ns after φ1 over the four corners with the non-overlap at 2.32 ns or more. It has not yet been run in the whole circuit.
+- **Precharge start error.** The review of the first landing measured the precharge at 0.474 V of 0.5 V at tt with a 2 ns limit, 4.6 to 4.9 cycles of decay short over the corners, while the presets (1 and 2) assume 1.5. We have not measured it ourselves. It accounts for most of the 11.7 % at tt.
