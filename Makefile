@@ -4,7 +4,7 @@ CONFIG := signoff/modulator.toml
 RTL_BUILD := build/rtl
 STAMP := build/.python-packages
 
-.PHONY: all setup rtl test check signoff pending sine clean logic-bench
+.PHONY: all setup rtl test check signoff pending sine clean logic-bench convergence
 
 all: rtl
 
@@ -56,6 +56,18 @@ signoff: setup rtl
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# CONVERGENCE
+# Reruns the whole-circuit decks of a signoff sim run at a 0.5 ns step limit and compares their
+# decisions (doc/convergence.md). The modulator check covers the first 200 cycles, trim included.
+CONVERGENCE_CORNERS ?= tt
+convergence: setup rtl
+	@for corner in $(CONVERGENCE_CORNERS); do \
+		signoff sim $(CONFIG) trim --corner $$corner --samples 0 > build/convergence_trim_$$corner.log || exit 1; \
+		$(PYTHON) tools/convergence.py trim $$corner step || exit 1; \
+		signoff sim $(CONFIG) modulator --corner $$corner --samples 0 > build/convergence_modulator_$$corner.log || exit 1; \
+		$(PYTHON) tools/convergence.py modulator $$corner step 200 || exit 1; \
+	done
 
 # DEMO
 sine: setup rtl

@@ -12,11 +12,12 @@ DECISION_OFFSET = 24      # middle of phase 2, latches settled
 STROBED_OFFSET = -1       # end of the previous phase 2, X held for the strobe
 
 
-def count_value(cycles, prefix, supply):
-    """A count read from its bit columns (prefix0 ... prefix8) in the last cycle."""
+def count_value(cycles, prefix, supply, cycle=None):
+    """A count read from its bit columns (prefix0 ... prefix8) in a cycle, the last by default."""
+    cycle = cycles.count - 1 if cycle is None else cycle
     value = 0
     for bit in range(COUNT_BITS):
-        level = cycles.logic(f"{prefix}{bit}", DECISION_OFFSET, start=cycles.count - 1,
+        level = cycles.logic(f"{prefix}{bit}", DECISION_OFFSET, start=cycle,
                              cycles=1, supply=supply)[0]
         value |= int(level) << bit
     return value

@@ -11,6 +11,8 @@ Comparators: flash thresholds, trim comparator thresholds, decision time and kic
 * SUPPLIES
 * Each block has its own source so that its current can be read.
 vdda_flash vdda_flash 0 {vdd}
+vdda_flash_hi vdda_flash_hi 0 {vdd}
+vdda_flash_lo vdda_flash_lo 0 {vdd}
 vdda_trim vdda_trim 0 {vdd}
 vddd_trim vddd_trim 0 {vddd}
 vdda_dec vdda_dec 0 {vdd}
@@ -24,12 +26,13 @@ xladder refp refn t1 t2 t3 t4 t5 t6 t7 ladder
 
 * CLOCKS
 * Phase 1 is high from 2.8 ns to 95.7 ns of each period and phase 2 from 100.5 ns to 193.3 ns.
-* The flash strobe rises 5 ns into phase 1 and the trim strobe 40 ns before phase 1 ends.
+* The flash strobe rises 30 ns into phase 1, as the clock generator's ramp gives it, and the trim
+* strobe 40 ns before phase 1 ends. Both fall with phase 1.
 vp1 p1_src 0 pulse(0 {vddd} 2n 0.8n 0.8n 92.86n {per})
 vp1b p1b_src 0 pulse({vddd} 0 2n 0.8n 0.8n 92.86n {per})
 vp2 p2_src 0 pulse(0 {vddd} 99.66n 0.8n 0.8n 92.86n {per})
 vp2b p2b_src 0 pulse({vddd} 0 99.66n 0.8n 0.8n 92.86n {per})
-vstrobe_flash strobe_flash_src 0 pulse(0 {vdd} 5n 0.8n 0.8n 89.86n {per})
+vstrobe_flash strobe_flash_src 0 pulse(0 {vdd} 32n 0.8n 0.8n 62.86n {per})
 vstrobe_trim strobe_trim_src 0 pulse(0 {vddd} 55n 0.8n 0.8n 39.86n {per})
 r_p1 p1_src p1 100
 r_p1b p1b_src p1b 100
@@ -53,16 +56,51 @@ r_xp xp_src xp 2k
 r_xn xn_src xn 2k
 c_xp xp 0 1p
 c_xn xn 0 1p
+* Two more flashes see the same ramps with X's common mode 50 mV above and below the ladder
+* midpoint, where the second integrator's CMFB error can put it.
+v_xp_hi xp_hi_src xp_src 0.05
+v_xn_hi xn_hi_src xn_src 0.05
+v_xp_lo xp_lo_src xp_src -0.05
+v_xn_lo xn_lo_src xn_src -0.05
+r_xp_hi xp_hi_src xp_hi 2k
+r_xn_hi xn_hi_src xn_hi 2k
+r_xp_lo xp_lo_src xp_lo 2k
+r_xn_lo xn_lo_src xn_lo 2k
+c_xp_hi xp_hi 0 1p
+c_xn_hi xn_hi 0 1p
+c_xp_lo xp_lo 0 1p
+c_xn_lo xn_lo 0 1p
 
-xflash vdda_flash 0 xp xn t1 t2 t3 t4 t5 t6 t7 strobe_flash th0 th1 th2 th3 th4 th5 th6 flash
+* VCM for the flash front ends sits on the ladder midpoint
+vvcm_flash vcm_flash 0 0.9
+xflash vdda_flash 0 xp xn t1 t2 t3 t4 t5 t6 t7 vcm_flash p1 p1b p2 p2b strobe_flash
++ thm0 thm1 thm2 thm3 thm4 thm5 thm6 flash
+xflash_hi vdda_flash_hi 0 xp_hi xn_hi t1 t2 t3 t4 t5 t6 t7 vcm_flash p1 p1b p2 p2b strobe_flash
++ thh0 thh1 thh2 thh3 thh4 thh5 thh6 flash
+xflash_lo vdda_flash_lo 0 xp_lo xn_lo t1 t2 t3 t4 t5 t6 t7 vcm_flash p1 p1b p2 p2b strobe_flash
++ thl0 thl1 thl2 thl3 thl4 thl5 thl6 flash
 * next-stage load estimate
-c_th0 th0 0 30f
-c_th1 th1 0 30f
-c_th2 th2 0 30f
-c_th3 th3 0 30f
-c_th4 th4 0 30f
-c_th5 th5 0 30f
-c_th6 th6 0 30f
+c_thm0 thm0 0 30f
+c_thm1 thm1 0 30f
+c_thm2 thm2 0 30f
+c_thm3 thm3 0 30f
+c_thm4 thm4 0 30f
+c_thm5 thm5 0 30f
+c_thm6 thm6 0 30f
+c_thh0 thh0 0 30f
+c_thh1 thh1 0 30f
+c_thh2 thh2 0 30f
+c_thh3 thh3 0 30f
+c_thh4 thh4 0 30f
+c_thh5 thh5 0 30f
+c_thh6 thh6 0 30f
+c_thl0 thl0 0 30f
+c_thl1 thl1 0 30f
+c_thl2 thl2 0 30f
+c_thl3 thl3 0 30f
+c_thl4 thl4 0 30f
+c_thl5 thl5 0 30f
+c_thl6 thl6 0 30f
 
 * TRIM COMPARATOR INPUT
 * Six segments of 33 cycles: SGN 0 then 1, at VCM on the ladder midpoint, 20 mV above it and
@@ -122,7 +160,9 @@ c_qdl qdl 0 30f
 
 .control
 set num_threads=1
-save xp xn xp_src xn_src th0 th1 th2 th3 th4 th5 th6 refp refn t1 t7 inp inn inp_src inn_src
+save xp xn xp_src xn_src xp_hi xn_hi xp_lo xn_lo
++ thm0 thm1 thm2 thm3 thm4 thm5 thm6 thh0 thh1 thh2 thh3 thh4 thh5 thh6
++ thl0 thl1 thl2 thl3 thl4 thl5 thl6 refp refn t1 t7 inp inn inp_src inn_src
 + qtrim strobe_flash strobe_trim qdm qdl vdda_flash#branch vdda_trim#branch vddd_trim#branch vrefp#branch
 + vdda_flash vddd_trim
 tran 5n 45.66u
@@ -147,34 +187,44 @@ echo "ladder_current_ua = $&ladder_ua"
 echo "ladder_resistance_kohm = $&ladder_r_kohm"
 
 * FLASH THRESHOLDS
-* The trip point lies between the last strobe that read 0 and the first that read 1.
+* The trip point lies between the last strobe that read 0 and the first that read 1, and X is
+* read half a nanosecond before the strobe. Sets m, h and l have X's common mode on the ladder
+* midpoint, 50 mV above it and 50 mV below it.
 let xdiff = v(xp) - v(xn)
-let flash_error = vector(7)
 let worst = 0
-let k = 0
-foreach j 0 1 2 3 4 5 6
-  let t_start = t_first + k*seg
-  let t_stop = t_start + seg
-  meas tran t_flip_$j when v(th$j)=vh rise=1 from=$&t_start to=$&t_stop
-  let n_flip = floor((t_flip_$j - 5n)/per)
-  let t_hit = n_flip*per + 4.5n
-  let t_miss = t_hit - per
-  if t_miss < t_start
-    echo "error: comparator $j read 1 at the first strobe of its ramp"
-    quit 1
+foreach set m h l
+  let worst_$set = 0
+  let k = 0
+  foreach j 0 1 2 3 4 5 6
+    let t_start = t_first + k*seg
+    let t_stop = t_start + seg
+    meas tran t_flip_$set$j when v(th$set$j)=vh rise=1 from=$&t_start to=$&t_stop
+    let n_flip = floor((t_flip_$set$j - 32n)/per)
+    let t_hit = n_flip*per + 31.5n
+    let t_miss = t_hit - per
+    if t_miss < t_start
+      echo "error: comparator $j of set $set read 1 at the first strobe of its ramp"
+      quit 1
+    end
+    meas tran x_hit_$set$j find xdiff at=$&t_hit
+    meas tran x_miss_$set$j find xdiff at=$&t_miss
+    let threshold = (x_hit_$set$j + x_miss_$set$j)/2
+    let ideal = (k - 3)*vref_avg/4
+    let error_mv = (threshold - ideal)*1e3
+    let threshold_mv = threshold*1e3
+    echo "flash_threshold_mv_$set$j = $&threshold_mv"
+    if abs(error_mv) > worst_$set
+      let worst_$set = abs(error_mv)
+    end
+    let k = k + 1
   end
-  meas tran x_hit_$j find xdiff at=$&t_hit
-  meas tran x_miss_$j find xdiff at=$&t_miss
-  let threshold = (x_hit_$j + x_miss_$j)/2
-  let ideal = (k - 3)*vref_avg/4
-  let flash_error[k] = (threshold - ideal)*1e3
-  let threshold_mv = threshold*1e3
-  echo "flash_threshold_mv_$j = $&threshold_mv"
-  if abs(flash_error[k]) > worst
-    let worst = abs(flash_error[k])
+  if worst_$set > worst
+    let worst = worst_$set
   end
-  let k = k + 1
 end
+echo "flash_threshold_error_cm_mid_mv = $&worst_m"
+echo "flash_threshold_error_cm_high_mv = $&worst_h"
+echo "flash_threshold_error_cm_low_mv = $&worst_l"
 echo "flash_threshold_error_mv = $&worst"
 
 * TRIM THRESHOLDS
@@ -242,7 +292,7 @@ let tap_ref = 0
 let k = 0
 foreach j 0 6
   let n_cycle = floor(t_first/per) + 1 + $j*33 + 16
-  let t_kick = n_cycle*per + 5.4n
+  let t_kick = n_cycle*per + 32.4n
   let t_end = n_cycle*per + 95n
   meas tran kick_peak_$j max xerr from=$&t_kick to=$&t_end
   meas tran kick_end_$j find xerr at=$&t_end

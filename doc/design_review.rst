@@ -144,3 +144,64 @@ Changes made while the blocks were built, each checked against the same kind of 
      - M
      - A differential res_high_po load sets 33.1 to 33.7 dB and 2.4 to 3.7 % droop.
      - ota_gain at every corner (gain_db, gain_flat_pct)
+   * - A4
+     - The flash's four-input StrongARMs trip where XP meets a tap, so a common-mode
+       difference δ between X and the ladder midpoint moves the ±Vref/4 thresholds by about 2δ
+       (review item L2).
+     - S
+     - Each flash comparator has its own switched-capacitor front end (flash_front_end: 5 µm
+       plates, gates reset to VCM in φ2, plates on the taps in φ2 and on X in φ1), and its
+       StrongARM's reference pair is held at VSS. The flash strobe rises about 30 ns into φ1
+       from an RC ramp in the clock generator, so the plates have settled on X.
+     - comparators bench (flash_thresholds with X's common mode on the midpoint and 50 mV
+       above and below it); modulator bench (flash_codes) at every corner; sequencer_cosim
+       (strb_delay_ns, clock_nonoverlap)
+
+Review of the first whole-circuit landing
+-----------------------------------------
+
+Findings L1 to L4 and the minor points of the review of the first landing. Status is that of
+this landing; items of the next issue are marked pending and listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Item
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - L1
+     - At a 50 ns time-step limit the whole-circuit benches stepped over comparator decisions:
+       the trim comparator decided 0 with +78 mV on its gates, and V1 changed inside φ2.
+     - S
+     - Both whole-circuit benches run at a 2 ns limit. The planned strobe gating of the latch
+       is dropped.
+     - tools/convergence.py (make convergence), recorded in doc/convergence.md: the tt trim
+       bench and the first 200 cycles of the tt modulator bench rerun at a 0.5 ns limit, with
+       counts, wrong flash codes and flash outputs changing while the strobe is low. The own
+       rows for those two figures are pending (next issue).
+   * - L2
+     - Flash thresholds move with the common mode of X against the ladder midpoint.
+     - S
+     - Architecture change A4.
+     - As A4.
+   * - L3
+     - The precharge ends about 4.9 cycles of decay short while the presets assume 1.5, which
+       biases β̂ high.
+     - S
+     - Pending (next issue): presets from the derived start error, precharge level and start
+       error printed by the trim bench.
+     - trim_error at every corner (pending where missed)
+   * - L4
+     - loop_stability pastes a copy of the OTA into the bench, so pm_common_mode can never
+       follow the drawn OTA.
+     - S
+     - Pending (next issue): the CMFB as its own leaf cell.
+     - pending
+   * - L-minor
+     - The trim post-processing stopped at a negative β fit before it printed gain_cm_ok.
+     - M
+     - tools/post_trim.py prints the held gain, CM error and gain_cm_ok before the fit.
+     - trim bench (gain_cm_yield over 30 seeds at ss_cold)

@@ -80,8 +80,28 @@ XM2BN P2B late2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 XM2BP P2B late2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * FLASH STROBE
-XMSN STRB late1_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSP STRB late1_b VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The flash front ends move their plates from the taps to X at the start of phase 1, and X
+* needs about 20 ns to recover from that charge. The strobe therefore waits on a ramp that
+* decays through XRS from the fall of P1B, as the trim strobe does with a smaller capacitor:
+* RC is about 20 ns, so STRB rises about 30 ns into phase 1 and falls as phase 1 ends.
+XRS P1B ramp_f VSS sky130_fd_pr__res_high_po_0p35 l=112
+XCS ramp_f VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMSR ramp_f P1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Wide NMOS against a small PMOS: the threshold sits near 0.5 V at every corner
+XMSSN ready_f ramp_f VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSSP ready_f ramp_f VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSRN ready_f_r ready_f VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSRP ready_f_r ready_f VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* NOR of the delayed ready and P1B, so the strobe ends with phase 1 whatever the ramp does
+XMSNA strb_nor ready_f_r VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSNB strb_nor P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSPA nor_f ready_f_r VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMSPB strb_nor P1B nor_f VDDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Two inverters square the NOR's edge and drive the seven comparators' reset gates
+XMSBN1 strb_b strb_nor VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSBP1 strb_b strb_nor VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMSBN2 STRB strb_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMSBP2 STRB strb_b VDDD VDDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * TRIM STROBE
 * The ramp is charged through XMTR in phase 2 and decays through XRT from the

@@ -37,7 +37,8 @@ XINT2 VDDA VDDD VSS O1P O1N XP XN REFP REFN VCM NBIAS PBIAS P1 P1B P1E P1EB P2 P
 
 * QUANTIZERS
 XLADDER REFP REFN T1 T2 T3 T4 T5 T6 T7 ladder
-XFLASH VDDA VSS XP XN T1 T2 T3 T4 T5 T6 T7 STRB TH0 TH1 TH2 V1 TH4 TH5 TH6 flash
+XFLASH VDDA VSS XP XN T1 T2 T3 T4 T5 T6 T7 VCM P1 P1B P2 P2B STRB
++ TH0 TH1 TH2 V1 TH4 TH5 TH6 flash
 
 * TRIM COMPARATOR
 XTRIM VDDA VDDD VSS O1P O1N T7 T1 VCM SGN_I P1 P1B P2 P2B STRT TRIMCMP trim_comparator

@@ -28,11 +28,6 @@ def main(folder):
     failed = record.trim_failed(cycles, supply)
 
     held = cycles.difference("o1p", "o1n", record.HELD_OFFSET, start, FIT_CYCLES)
-    inputs = cycles.difference("inp", "inn", record.HELD_OFFSET, start, FIT_CYCLES)
-    decisions = cycles.logic("v1", record.DECISION_OFFSET, start, FIT_CYCLES, supply)
-    beta_fit, coefficient, offset = trim.fit_beta(held, inputs, 2.0 * decisions - 1.0, record.VREF)
-    beta_estimate = trim.beta_from_counts(count_plus, count_minus)
-    error = trim.error_pct(beta_estimate, beta_fit)
 
     # Open-loop gain of INT1's OTA from its held output against its summing nodes
     summing = cycles.difference("s1p", "s1n", record.HELD_OFFSET, start, FIT_CYCLES)
@@ -42,6 +37,17 @@ def main(folder):
                            + cycles.sample(n, record.HELD_OFFSET, start, FIT_CYCLES))
                     for p, n in (("o1p", "o1n"), ("xp", "xn"))]
     cm_error = max(np.abs(cm - VCM).max() for cm in common_modes)
+
+    # Gain and common mode do not depend on the fit, so they are printed before it can stop
+    print(f"held_gain_db = {gain_db:.2f}")
+    print(f"cm_error_mv = {1e3 * cm_error:.2f}")
+    print(f"gain_cm_ok = {int(gain_db >= GAIN_FLOOR_DB and cm_error <= CM_LIMIT)}", flush=True)
+
+    inputs = cycles.difference("inp", "inn", record.HELD_OFFSET, start, FIT_CYCLES)
+    decisions = cycles.logic("v1", record.DECISION_OFFSET, start, FIT_CYCLES, supply)
+    beta_fit, coefficient, offset = trim.fit_beta(held, inputs, 2.0 * decisions - 1.0, record.VREF)
+    beta_estimate = trim.beta_from_counts(count_plus, count_minus)
+    error = trim.error_pct(beta_estimate, beta_fit)
 
     first = cycles.difference("o1p", "o1n", record.HELD_OFFSET, exit_cycle + 1, 16)
     second = cycles.difference("xp", "xn", record.HELD_OFFSET, exit_cycle + 1, 16)
@@ -56,11 +62,8 @@ def main(folder):
     print(f"fit_offset_mv = {1e3 * offset:.3f}")
     print(f"peak_int1_after_exit_v = {np.abs(first).max():.4f}")
     print(f"peak_int2_after_exit_v = {np.abs(second).max():.4f}")
-    print(f"held_gain_db = {gain_db:.2f}")
-    print(f"cm_error_mv = {1e3 * cm_error:.2f}")
     print(f"beta_error_pct = {error:.3f}")
     print(f"trim_ok = {int(error <= TRIM_LIMIT_PCT and not failed)}")
-    print(f"gain_cm_ok = {int(gain_db >= GAIN_FLOOR_DB and cm_error <= CM_LIMIT)}")
 
 
 if __name__ == "__main__":

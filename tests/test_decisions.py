@@ -1,0 +1,60 @@
+import numpy as np
+import pytest
+
+from analysis import decisions
+
+SUPPLY = 1.8
+
+
+def clocked(changes_while_low):
+    """A strobe high on points 8 to 23 of each 32, and an output that toggles 2 points after
+    each strobe edge, plus one toggle inside the low part for each listed cycle."""
+    points = 32 * 10
+    index = np.arange(points)
+    strobe = np.where((index % 32 >= 8) & (index % 32 < 24), SUPPLY, 0.0)
+    level = (index // 32) % 2
+    shifted = np.where(index % 32 >= 10, level, (index // 32 - 1) % 2)
+    out = SUPPLY * shifted.astype(float)
+    for cycle in changes_while_low:
+        start = 32 * cycle + 26
+        out[start:32 * cycle + 32] = SUPPLY - out[start:32 * cycle + 32]
+    return {"strb": strobe, "q": out}
+
+
+def test_no_change_while_strobe_low():
+    assert decisions.strobe_low_changes(clocked([]), "strb", ["q"], SUPPLY) == 0
+
+
+def test_each_change_while_low_is_counted():
+    # Each inserted toggle flips the output at point 26 and back at point 32 (the next
+    # cycle's start), both inside the low part: two changes per cycle
+    columns = clocked([2, 5])
+    assert decisions.strobe_low_changes(columns, "strb", ["q"], SUPPLY) == 4
+
+
+def test_outputs_add_up():
+    columns = clocked([3])
+    columns["q2"] = clocked([4, 6])["q"]
+    assert decisions.strobe_low_changes(columns, "strb", ["q", "q2"], SUPPLY) == 2 + 4
+
+
+def test_missing_or_garbled_input_fails():
+    columns = clocked([])
+    with pytest.raises(ValueError):
+        decisions.strobe_low_changes(columns, "strb", ["missing"], SUPPLY)
+    columns["q"][5] = np.nan
+    with pytest.raises(ValueError):
+        decisions.strobe_low_changes(columns, "strb", ["q"], SUPPLY)
+    with pytest.raises(ValueError):
+        decisions.strobe_low_changes(clocked([]), "strb", [], SUPPLY)
+    with pytest.raises(ValueError):
+        decisions.strobe_low_changes(clocked([]), "strb", ["q"], 0.0)
+
+
+def test_counts_agree_within_one_in_both_orders():
+    assert decisions.decisions_agree({"n_plus": 24, "n_minus": 25}, {"n_plus": 25, "n_minus": 25})
+    assert decisions.decisions_agree({"n_plus": 25, "n_minus": 25}, {"n_plus": 24, "n_minus": 25})
+    assert not decisions.decisions_agree({"n_plus": 24, "n_minus": 25}, {"n_plus": 26, "n_minus": 25})
+    assert not decisions.decisions_agree({"n_plus": 26, "n_minus": 25}, {"n_plus": 24, "n_minus": 25})
+    with pytest.raises(ValueError):
+        decisions.decisions_agree({"n_plus": 24}, {"n_minus": 24})
