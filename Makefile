@@ -4,7 +4,7 @@ CONFIG := signoff/modulator.toml
 RTL_BUILD := build/rtl
 STAMP := build/.python-packages
 
-.PHONY: all setup rtl test check signoff pending sine clean logic-bench convergence
+.PHONY: all setup rtl test check signoff pending sine clean logic-bench convergence review-runs
 
 all: rtl
 
@@ -68,6 +68,13 @@ convergence: setup rtl
 		signoff sim $(CONFIG) modulator --corner $$corner --samples 0 > build/convergence_modulator_$$corner.log || exit 1; \
 		$(PYTHON) tools/convergence.py modulator $$corner step 200 || exit 1; \
 	done
+
+# REVIEW RUNS R3 AND R9
+# Trim with VCM 20 mV off the ladder midpoint and with a DC input (doc/review_runs.md)
+REVIEW_CORNER ?= tt
+review-runs: setup rtl
+	signoff sim $(CONFIG) trim --corner $(REVIEW_CORNER) --samples 0 > build/review_trim_$(REVIEW_CORNER).log
+	$(PYTHON) tools/review_runs.py $(REVIEW_CORNER)
 
 # DEMO
 sine: setup rtl

@@ -27,3 +27,18 @@ def test_a_deck_without_the_setting_fails():
         convergence.edit_deck(DECK.replace("0 2n", "0 50n"), "step", 200)
     with pytest.raises(ValueError):
         convergence.edit_deck(DECK, "gear", 200)
+
+
+def test_review_cases_each_change_one_source():
+    import review_runs
+    deck = ("VVCM vcm_pin 0 0.9\nVINP inp_pin 0 SIN(0.9 {amplitude} {tone})\n"
+            "VINN inn_pin 0 SIN(0.9 {-amplitude} {tone})\n")
+    high = review_runs.edit_deck(deck, review_runs.CASES["R3, VCM 20 mV above the ladder midpoint"])
+    assert "VVCM vcm_pin 0 0.920" in high and "SIN(0.9 {amplitude}" in high
+    plus = review_runs.edit_deck(deck, review_runs.CASES["R9, DC input +0.5 Vref"])
+    # +0.5 Vref differential is +0.25 V: 0.125 V on each side
+    assert "VINP inp_pin 0 DC 1.0250" in plus and "VINN inn_pin 0 DC 0.7750" in plus
+    minus = review_runs.edit_deck(deck, review_runs.CASES["R9, DC input -0.5 Vref"])
+    assert "VINP inp_pin 0 DC 0.7750" in minus and "VINN inn_pin 0 DC 1.0250" in minus
+    with pytest.raises(ValueError):
+        review_runs.edit_deck(deck.replace("VVCM", "VREF"), review_runs.CASES["R3, VCM 20 mV below the ladder midpoint"])
