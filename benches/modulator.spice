@@ -8,10 +8,14 @@ asequencer [clk_d rst_n_d trim_start_d trimcmp_d]
 + trim_done_d trim_fail_d trim_valid_d
 + np8_d np7_d np6_d np5_d np4_d np3_d np2_d np1_d np0_d
 + nm8_d nm7_d nm6_d nm5_d nm4_d nm3_d nm2_d nm1_d nm0_d] sequencer
-.model sequencer d_cosim simulation="ivlng" delay=10p
+* A clock-to-output delay of 100 ps, as of standard cells. At 10 ps the co-simulation ran
+* ahead of ngspice's accepted time by a few picoseconds at ff_hot and logged "time reversal".
+.model sequencer d_cosim simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/rtl/trim_sequencer_bench.vvp"]
 
-.options xtrtol=7 klu
+* xmu=0.4 damps the trapezoidal ringing that at a 2 ns step moved latched outputs a step
+* before their strobe; it left the number of timepoints unchanged.
+.options xtrtol=7 klu xmu=0.4
 .control
 set num_threads=1
 let period = 195.3125e-9

@@ -44,7 +44,9 @@ asequencer [clk_d rst_n_d trim_start_d trimcmp_d]
 + n_plus5_d n_plus4_d n_plus3_d n_plus2_d n_plus1_d n_plus0_d n_minus8_d n_minus7_d
 + n_minus6_d n_minus5_d n_minus4_d n_minus3_d n_minus2_d n_minus1_d n_minus0_d]
 + sequencer
-.model sequencer d_cosim simulation="ivlng" delay=10p
+* A clock-to-output delay of 100 ps, as of standard cells. At 10 ps the co-simulation ran
+* ahead of ngspice's accepted time by a few picoseconds at ff_hot and logged "time reversal".
+.model sequencer d_cosim simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/rtl/trim_sequencer_cosim_short.vvp"]
 adac [ten_d sgn_d sen1_d sen2_d rst1_d rst2_d chop_d force_d
 + fsign_d doff_d trim_done_d trim_fail_d trim_valid_d n_plus8_d n_plus7_d n_plus6_d

@@ -8,5 +8,7 @@ output changing while its strobe is low, in both runs.
 
 | bench | corner | cycles | setting | N+ | N- | wrong codes | strobe-low changes | CPU s | agree |
 |---|---|---|---|---|---|---|---|---|---|
-| trim | tt | 179 | 0.5 ns limit | 23 | 24 | 0 | 0 | 306 | yes |
-| trim | tt | 179 | 2 ns, reltol 1e-3 | 24 | 24 | 0 | 0 | not timed | yes |
+| modulator | tt | 199 | 0.5 ns limit | 23 | 24 | 0 | 0 | 621 | NO |
+| modulator | tt | 199 | 2 ns, reltol 1e-3 | 24 | 24 | 0 | 2 | not timed | NO |
+| trim | tt | 179 | 0.5 ns limit | 23 | 25 | 0 | 0 | 254 | yes |
+| trim | tt | 179 | 2 ns, reltol 1e-3 | 23 | 24 | 0 | 0 | not timed | yes |

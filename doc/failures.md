@@ -45,11 +45,12 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 - **Chopping every cycle dumped charge into Cf.** Each chopper swap moved INT1's output by about 15 % of its value at tt (0.498 V to 0.426 V), against a pole error near 0.4 % a cycle. The swap moves the wide input pair's gate and overlap charge between the summing nodes. The chopper is now off in trim (CHOP_PERIOD = 0). With the wide pair, A·Vos stays small enough that the averaged counts need no chopping.
 - **Interpolated output had spikes.** `.options interp` wrote values up to ±97 V on logic nodes with 200 ps edges. The benches now save the needed nodes at full resolution and resample them with `linearize`.
 - **XSPICE lowered the truncation tolerance.** ngspice sets trtol to 1 when A devices are present, which tripled the number of timepoints. The benches set xtrtol=7, the usual SPICE value.
+- **Decisions stepped over by the simulator.** At reltol 1e-3 with a 50 ns step limit the trim comparator decided against +78 mV on its gates and V1 changed inside φ2, which gave counts of 1 to 22 and the flips first taken for a latch fault. Both whole-circuit benches now run at a 2 ns limit, and the planned strobe gating of the latch was dropped. `make convergence` reran the tt trim bench and the first 200 cycles of the tt modulator bench at a 0.5 ns limit (doc/convergence.md).
+- **Flash thresholds followed the common mode of X.** A four-input StrongARM trips where XP meets its tap, so the thresholds moved by about twice the difference between X's common mode and the ladder midpoint, and the tt modulator bench counted 162 wrong codes at a 2 ns limit. Each flash comparator now has its own switched-capacitor front end (flash_front_end) with its StrongARM's reference pair at VSS, and the flash strobe rises about 30 ns into φ1 from an RC ramp, after the plates have settled on X. The comparators bench gave the same thresholds, within 2.1 mV of ideal at tt, with X's common mode on the midpoint and 50 mV above and below it.
+- **Trapezoidal ringing on latched outputs.** In the 2 ns run of the tt modulator bench V1 moved up to one step before its strobe in 2 of 199 cycles, with the latch's set and reset both low, while the 0.5 ns run showed none. It was trapezoidal ringing on the output node after a large step, not a decision. `.options xmu=0.4` removed it in an 86-cycle rerun with the same number of timepoints. It also moved the fitted β at tt from 0.010925 to 0.010638, against 0.010672 at a 0.5 ns limit, so the damped 2 ns run is also the closer one.
+- **Co-simulation ahead of ngspice at ff_hot.** With the new strobe circuit, sequencer_cosim at ff_hot logged "time reversal in Icarus Shim VPI" six times: with a 10 ps output delay the co-simulation ran a few picoseconds ahead of the time that ngspice accepted. A 100 ps clock-to-output delay, as of standard cells, removed it in all three co-simulation benches.
+- **Strobe check counted the start.** The first check for outputs changing while their strobe is low counted the latches leaving the operating point in the first grid interval. It now starts at the first clock edge.
 
 ## Open on the whole circuit
 
-These were seen in the whole-circuit benches of the first landing's CI run, at reltol 1e-3 with a 50 ns time-step limit, and are not fixed in the committed benches yet.
-
-- **Decisions stepped over by the simulator.** The V1 flips inside φ2 and the trim counts of 1 to 22 came from the 50 ns step limit, not from a latch fault, so the planned strobe gating of the latch is dropped. With only the limit changed to 2 ns, the tt trim bench counted N+ = 24 and N- = 25 with β̂ 11.7 % above the fitted β (`signoff sim signoff/modulator.toml trim --corner tt --samples 0`, 7.3 CPU-minutes). The tt modulator bench at 2 ns took 59 CPU-minutes and still withheld its SNDR for 162 wrong flash codes. The fix is a 2 ns limit in both benches, taken once a convergence run at a 0.5 ns limit has shown the same decisions.
-- **Flash thresholds follow the common mode of X.** The four-input StrongARMs move their thresholds with the difference between X's common mode and the ladder midpoint. The review of the first landing traced the wrong codes to this, and the 162 at tt above agree with it, but we have not traced them ourselves. The fix under way is a switched-capacitor front end on each flash comparator (the trim comparator's front end as its own cell) with the flash strobe delayed about 30 ns into φ1. In sequencer_cosim that strobe rose 27 to 36 ns after φ1 over the four corners with the non-overlap at 2.32 ns or more. It has not yet been run in the whole circuit.
-- **Precharge start error.** The review of the first landing measured the precharge at 0.474 V of 0.5 V at tt with a 2 ns limit, 4.6 to 4.9 cycles of decay short over the corners, while the presets (1 and 2) assume 1.5. We have not measured it ourselves. It accounts for most of the 11.7 % at tt.
+- **Precharge start error.** The two forced transfers leave INT1 short of Vref by 4.6 to 4.9 cycles of decay (review of the first landing), while the presets (1 and 2) assume about 1.5, so β̂ reads high by about three counts' worth. TRIM_ERROR_FIGURES The fix, presets of 4 derived from the start error, belongs to the next issue.
