@@ -36,7 +36,9 @@ M (minor).
      - Switched-capacitor front end, so one pair sees the difference at its own common mode.
        The sign is taken by swapping the taps and inverting Q, so comparator offset enters the
        two counts with opposite signs.
-     - comparators bench (trim_cm_shift_mv with VCM 20 mV above and below the ladder midpoint)
+     - comparators bench (trim_cm_shift_mv with VCM 20 mV above and below the ladder midpoint);
+       make review-runs, the whole-circuit trim with VCM 20 mV above and below the midpoint at
+       tt (doc/review_runs.md)
    * - R4
      - A rectangular window reads the unshaped first samples of Y as flat noise, about 35 dB at
        1024 cycles.
@@ -75,7 +77,8 @@ M (minor).
      - 9-bit saturating counters with TRIM_FAIL below 8 and at the ceiling, INT1's input
        shorted to VCM in trim (SEN1 = 0). Count registers and the valid bit belong to the
        corrector.
-     - RTL testbench (low and saturated counts); corrector not built yet (pending)
+     - RTL testbench (low and saturated counts); make review-runs, the whole-circuit trim with
+       a DC input of ±0.5 Vref at tt (doc/review_runs.md); corrector not built yet (pending)
    * - C1
      - Chopping every cycle moves each OTA gate charge between the summing nodes, adding a
        decay that normal operation lacks (about 26 % at A = 40 with 50 fF of gate).
@@ -161,7 +164,7 @@ Review of the first whole-circuit landing
 -----------------------------------------
 
 Findings L1 to L4 and the minor points of the review of the first landing. Status is that of
-this landing; items of the next issue are marked pending and listed in signoff/pending.
+this landing.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +183,8 @@ this landing; items of the next issue are marked pending and listed in signoff/p
        is dropped.
      - tools/convergence.py (make convergence), recorded in doc/convergence.md: the tt trim
        bench and the first 200 cycles of the tt modulator bench rerun at a 0.5 ns limit, with
-       counts, wrong flash codes and flash outputs changing while the strobe is low. The own
-       rows for those two figures are pending (next issue).
+       counts, wrong flash codes and flash outputs changing while the strobe is low. Own rows
+       for those figures are not added yet.
    * - L2
      - Flash thresholds move with the common mode of X against the ladder midpoint.
      - S
@@ -191,15 +194,15 @@ this landing; items of the next issue are marked pending and listed in signoff/p
      - The precharge ends about 4.9 cycles of decay short while the presets assume 1.5, which
        biases β̂ high.
      - S
-     - Pending (next issue): presets from the derived start error, precharge level and start
-       error printed by the trim bench.
-     - trim_error at every corner (pending where missed)
+     - Not done yet: presets from the derived start error, precharge level and start error
+       printed by the trim bench.
+     - trim_error at every corner and trim_yield, both in signoff/pending
    * - L4
      - loop_stability pastes a copy of the OTA into the bench, so pm_common_mode can never
        follow the drawn OTA.
      - S
-     - Pending (next issue): the CMFB as its own leaf cell.
-     - pending
+     - Not done yet: the CMFB as its own leaf cell.
+     - not covered yet
    * - L-minor
      - The trim post-processing stopped at a negative β fit before it printed gain_cm_ok.
      - M

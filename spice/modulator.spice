@@ -3,7 +3,8 @@
 + TH0 TH1 TH2 V1 TH4 TH5 TH6 TRIMCMP
 
 * REFERENCE DECOUPLING
-* 4 pF per pin holds each reference within a millivolt of a DAC transfer
+* 4 pF per pin. One DAC transfer still moves REFP by about 60 mV (review of the first landing),
+* which recovers through the source, so the pins need a low-impedance source: the benches use 50 Ohm.
 XDREFP REFP VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XDREFN REFN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XDVCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45

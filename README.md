@@ -15,32 +15,34 @@ The OTA's finite gain makes each integrator leak by β ≈ (Cs/Cf)/A per cycle. 
 
 ## Results
 
-Figures come from the CI run of this landing (`make check`, which runs `signoff run signoff/modulator.toml` in a clean clone). Every transistor figure is from the schematic with estimated wire loads, since no block is drawn yet, and the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. No figure comes from the behavioural model yet.
+Figures come from one `signoff run signoff/modulator.toml` of this landing in a clean clone, made before the CI run (the same decks, corners and seeds). Every transistor figure is from the schematic with estimated wire loads, since no block is drawn yet, and the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. No figure comes from the behavioural model yet.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
 | OTA DC gain | ≥ 26 dB | 33.13 dB (ss_hot) | schematic | met |
-| Gain droop to 0.5 V differential (own budget) | ≤ 4 % | 3.71 % (ss_hot) | schematic | met |
-| Integrator settling to 0.1 % | ≤ 80 ns | 42.5 ns (ss_cold) | schematic | met |
-| INT1 recovery in φ1 after Cs2 connects (printed) | within φ1 | 31.0 ns (ss_hot) | schematic | met |
+| Integrator settling to 0.1 % | ≤ 80 ns | 42.5 ns (ss_hot) | schematic | met |
 | Phase margin, differential, lowest of φ1 and φ2 | ≥ 60° | 68.0° (ss_cold) | schematic | met |
 | Phase margin, CMFB | ≥ 45° | 93.4° (tt) | schematic | met |
 | Bias and CMFB start-up | ≤ 10 µs | 4.20 µs (ss_cold) | schematic | met |
-| Whole circuit SNDR after its own trim, -10 dBFS, 1024 cycles | ≥ 60 dB | no figure: 11 to 205 wrong flash codes (the bench withholds sndr_db). Y without a valid trim reads 43.5 dB at tt | schematic | open |
-| Analog supply power | ≤ 1.2 mW | 0.386 mW at tt (withheld with the SNDR) | schematic | open |
-| Trim estimate against the fitted pole error | ≤ 15 % | 20.9 % (ff_hot), counts of 1 to 22 against about 26 | schematic | open |
-| Trim yield, gain and CM yield, 30 seeds at ss_cold | ≥ 29 of 30 | 1 of 25 seeds with a figure; gain ≥ 32.3 dB and CM within 19 mV on every seed with a figure | schematic | open |
+| Whole circuit SNDR after its own trim, -10 dBFS, 1024 cycles, typical | ≥ 60 dB | 70.4 dB (tt) | schematic | met |
+| Whole circuit SNDR after its own trim, every corner | ≥ 60 dB | 66.3 dB (ss_hot), 67.3 to 74.7 dB elsewhere | schematic | met |
+| Analog supply power | ≤ 1.2 mW | 0.388 mW (tt) | schematic | met |
+| Flash codes against the held X (own row) | 0 | 0 at every corner | schematic | met |
+| Trim estimate against the fitted pole error | ≤ 15 % | 15.6 % (ss_cold), 15.1 % at tt | schematic | open |
+| Trim yield, 30 seeds at ss_cold | ≥ 0.96 | 0.933 (28 of 30) | schematic | open |
+| Gain and CM yield, 30 seeds at ss_cold | ≥ 0.96 | 1 (gain 32.4 dB or more, CM within 8.7 mV) | schematic | met |
 | Comparator decision at 2 mV overdrive (own row) | ≤ 10 ns | 5.14 ns (ss_hot) | schematic | met |
-| Flash threshold error (own row) | ≤ 10 mV | 2.39 mV (ff_hot) | schematic | met |
-| Trim comparator shift with VCM ±20 mV (own row) | ≤ 2 mV | 1.09 mV (tt) | schematic | met |
-| Clock non-overlap (own row) | ≥ 2 ns | 2.32 ns (ff_hot, from `signoff sim` after the CI run) | schematic | met |
+| Flash threshold error, X common mode on the ladder midpoint and ±50 mV (own row) | ≤ 10 mV | 3.54 mV (ss_cold) | schematic | met |
+| Trim comparator shift with VCM ±20 mV (own row) | ≤ 2 mV | 1.09 mV (ff_hot) | schematic | met |
+| Clock non-overlap (own row) | ≥ 2 ns | 2.33 ns (ff_hot) | schematic | met |
 | Bias start-up fault (planted, start-up devices removed) | startup row fails | caught | schematic | met |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | met |
 | Model SNDR, leakage drop, model counts | | not built | model | open |
 | Sequencer slack and routing | | not built | OpenROAD | open |
 
-signoff/pending lists every open item with its reason and best figure. The failures met on the way and the open faults of the whole circuit are in doc/failures.md, and the review of the plan is in doc/design_review.rst.
+The whole-circuit benches run at a 2 ns time-step limit with reltol 1e-3. A convergence run (`make convergence`, doc/convergence.md) reran the tt trim bench and the first 200 cycles of the tt modulator bench at a 0.5 ns limit: the counts agree within one, and neither run has a flash code against the held X or a flash output changing while its strobe is low. The review's trim cases R3 (VCM 20 mV off the ladder midpoint) and R9 (a DC input of ±0.5 Vref) were run at tt with `make review-runs` and count within one of the nominal trim (doc/review_runs.md). In the tt modulator bench the 1-bit output reads 61.8 dB, Y without trim 68.2 dB and Y after trim 70.4 dB, with N+ = N- = 24.
 
+signoff/pending lists every open item with its reason and best figure. The failures met on the way are in doc/failures.md, and the review of the plan in doc/design_review.rst.
 
 ## Use
 
@@ -56,7 +58,9 @@ The second builds everything, runs the tests, runs the sign-off and prints the o
 
 ## Simulation time
 
-The whole circuit has about 560 MOSFETs, and the sequencer runs in Icarus through ngspice's d_cosim. A 20-cycle copy of the modulator bench, run once at tt before the benches were sized (not committed), took 9.9 CPU-s a cycle. ngspice lowers trtol to 1 when XSPICE devices are present, and setting xtrtol=7 halved that. KLU took a further third off, for about 3 CPU-s a cycle on a loaded machine. The modulator bench (1150 cycles) is therefore the longest run of CI, and the trim bench (180 cycles) runs 34 times. The CI run of this landing took about 76 minutes on 8 cores, of which the sign-off took 75.6 minutes. That is well over the 30-minute aim and is an open item. The 34 trim runs start first, and the four modulator runs then take about 50 minutes on their own.
+The whole circuit has 611 MOSFETs, and the sequencer runs in Icarus through ngspice's d_cosim. A 20-cycle copy of the tt modulator bench took 32 CPU-s, about 1.6 s a cycle with start-up included, on a machine running ten other simulations. The 1150-cycle modulator bench is the longest run of CI (about 26 to 31 minutes), and the 180-cycle trim bench (about 2.5 minutes) runs 34 times. ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7. They also set xmu=0.4, which damps trapezoidal ringing on latched outputs at no cost in timepoints.
+
+The signoff run of this landing took 39.4 minutes on 8 cores, with the convergence and review runs beside it. That is within the 60-minute bound but over the 30-minute aim, which is an open item. The 34 trim runs start first, and the four modulator runs then take about 25 minutes on their own.
 
 ## Layout of the repository
 

@@ -10,7 +10,7 @@ The modulator converts a differential audio-band input around VCM into a 1-bit s
 |---|---|---|---|
 | VDDA, VDDD, VSS | supply | 1.62 to 1.98 V | analog and digital supplies, ground |
 | INP, INN | input | VCM ± 0.25 V | differential input |
-| REFP, REFN, VCM | input | 1.15, 0.65, 0.9 V | references, decoupled inside the IP |
+| REFP, REFN, VCM | input | 1.15, 0.65, 0.9 V | references, 4 pF each inside the IP; drive each from 50 Ω or less, as every bench does, since one DAC transfer moves REFP by tens of millivolts on the 4 pF alone |
 | CLK | input | VDDD | 5.12 MHz sampling clock, 50 % duty |
 | RST_N | input | VDDD | asynchronous reset, active low |
 | TRIM_START | input | VDDD | trim request, rising edge |
@@ -21,22 +21,24 @@ The modulator converts a differential audio-band input around VCM into a 1-bit s
 
 ## Performance
 
-Figures are from the CI run of this landing, on the schematic with estimated wire loads, as the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C). The model bench is not built yet, so no model figure is given.
+Figures are from the signoff run of this landing (README), on the schematic with estimated wire loads, as the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C). The whole-circuit SNDR figures come from a 1024-cycle record with a Hann window. The model bench is not built yet, so no model figure is given.
 
 | Parameter | Condition | Value | Trim |
 |---|---|---|---|
 | OTA DC gain | every corner | 33.1 to 33.7 dB | not applicable |
-| Gain droop to 0.5 V differential output | every corner | 3.7 % or less | not applicable |
 | Integrator settling to 0.1 % | 0.5 V differential step | 42.5 ns or less | not applicable |
 | Phase margin, differential and CMFB | lowest of φ1 and φ2 | 68.0° and 93.4° or more | not applicable |
 | Start-up of bias and CMFB | after the supply ramp | 4.2 µs or less | not applicable |
-| Analog supply power | tt, normal operation | 0.386 mW | not applicable |
-| SNDR of Y, -10 dBFS, 1024 cycles | tt, no valid trim | 43.5 dB | before trim |
-| SNDR of V1 alone, -10 dBFS, 1024 cycles | tt | 43.8 dB | not applicable |
-| Flash threshold error | slow ramp on X | 2.4 mV or less | not applicable |
-| Comparator decision time | 2 mV overdrive | 5.1 ns or less (ss_hot) | not applicable |
+| Analog supply power | tt, normal operation | 0.388 mW | not applicable |
+| SNDR of Y, -10 dBFS | tt | 70.4 dB | after the on-chip trim |
+| SNDR of Y, -10 dBFS | every corner | 66.3 dB or more | after the on-chip trim |
+| SNDR of Y, -10 dBFS | tt, β̂ = 0 | 68.2 dB | before trim |
+| SNDR of V1 alone, -10 dBFS | tt | 61.8 dB | not applicable |
+| Trim estimate against the fitted pole error | every corner | 10.7 to 15.6 % high | after trim |
+| Flash threshold error | X common mode on the ladder midpoint and ±50 mV | 3.5 mV or less | not applicable |
+| Comparator decision time | 2 mV overdrive | 5.1 ns or less | not applicable |
 
-The trim does not yet work on transistors (see doc/failures.md), so every whole-circuit SNDR below is without a valid trim. The corrector uses β̂ = 0 whenever TRIM_FAIL is set, as it would in the product.
+The trim estimate reads 11 to 16 % above the fitted pole error, because the counter presets do not yet cover the precharge start error (doc/failures.md). The corrector uses β̂ = 0 whenever TRIM_FAIL is set.
 
 ## Trim procedure for the production tester
 

@@ -46,11 +46,11 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 - **Interpolated output had spikes.** `.options interp` wrote values up to ±97 V on logic nodes with 200 ps edges. The benches now save the needed nodes at full resolution and resample them with `linearize`.
 - **XSPICE lowered the truncation tolerance.** ngspice sets trtol to 1 when A devices are present, which tripled the number of timepoints. The benches set xtrtol=7, the usual SPICE value.
 - **Decisions stepped over by the simulator.** At reltol 1e-3 with a 50 ns step limit the trim comparator decided against +78 mV on its gates and V1 changed inside φ2, which gave counts of 1 to 22 and the flips first taken for a latch fault. Both whole-circuit benches now run at a 2 ns limit, and the planned strobe gating of the latch was dropped. `make convergence` reran the tt trim bench and the first 200 cycles of the tt modulator bench at a 0.5 ns limit (doc/convergence.md).
-- **Flash thresholds followed the common mode of X.** A four-input StrongARM trips where XP meets its tap, so the thresholds moved by about twice the difference between X's common mode and the ladder midpoint, and the tt modulator bench counted 162 wrong codes at a 2 ns limit. Each flash comparator now has its own switched-capacitor front end (flash_front_end) with its StrongARM's reference pair at VSS, and the flash strobe rises about 30 ns into φ1 from an RC ramp, after the plates have settled on X. The comparators bench gave the same thresholds, within 2.1 mV of ideal at tt, with X's common mode on the midpoint and 50 mV above and below it.
+- **Flash thresholds followed the common mode of X.** A four-input StrongARM trips where XP meets its tap, so the thresholds moved by about twice the difference between X's common mode and the ladder midpoint, and the tt modulator bench counted 162 wrong codes at a 2 ns limit. Each flash comparator now has its own switched-capacitor front end (flash_front_end) with its StrongARM's reference pair at VSS, and the flash strobe rises about 30 ns into φ1 from an RC ramp, after the plates have settled on X. The comparators bench now gives thresholds within 3.5 mV of ideal at every corner with X's common mode on the midpoint and 50 mV above and below it, and the modulator bench counts no wrong code at any corner.
 - **Trapezoidal ringing on latched outputs.** In the 2 ns run of the tt modulator bench V1 moved up to one step before its strobe in 2 of 199 cycles, with the latch's set and reset both low, while the 0.5 ns run showed none. It was trapezoidal ringing on the output node after a large step, not a decision. `.options xmu=0.4` removed it in an 86-cycle rerun with the same number of timepoints. It also moved the fitted β at tt from 0.010925 to 0.010638, against 0.010672 at a 0.5 ns limit, so the damped 2 ns run is also the closer one.
 - **Co-simulation ahead of ngspice at ff_hot.** With the new strobe circuit, sequencer_cosim at ff_hot logged "time reversal in Icarus Shim VPI" six times: with a 10 ps output delay the co-simulation ran a few picoseconds ahead of the time that ngspice accepted. A 100 ps clock-to-output delay, as of standard cells, removed it in all three co-simulation benches.
 - **Strobe check counted the start.** The first check for outputs changing while their strobe is low counted the latches leaving the operating point in the first grid interval. It now starts at the first clock edge.
 
 ## Open on the whole circuit
 
-- **Precharge start error.** The two forced transfers leave INT1 short of Vref by 4.6 to 4.9 cycles of decay (review of the first landing), while the presets (1 and 2) assume about 1.5, so β̂ reads high by about three counts' worth. TRIM_ERROR_FIGURES The fix, presets of 4 derived from the start error, belongs to the next issue.
+- **Precharge start error.** The two forced transfers leave INT1 short of Vref by 4.6 to 4.9 cycles of decay (review of the first landing), while the presets (1 and 2) assume about 1.5, so β̂ reads high by about three counts' worth. The signoff run of this landing read 15.6 % at ss_cold, 15.1 % at tt, 10.7 % at ss_hot and 11.7 % at ff_hot, and 28 of 30 mismatch seeds within 15 % at ss_cold. The fix, presets of 4 derived from the start error, belongs to the next issue.
