@@ -41,3 +41,12 @@ def error_pct(estimate, actual):
     if actual <= 0:
         raise ValueError("the fitted pole error must be positive")
     return 100 * abs(estimate - actual) / actual
+
+
+def start_error_cycles(level, vref, beta):
+    """Cycles of decay at pole error beta that take vref down to the precharged level."""
+    if not (np.isfinite(level) and 0 < level <= vref):
+        raise ValueError(f"precharge level {level!r} is not between 0 and Vref")
+    if not (np.isfinite(beta) and 0 < beta < 1):
+        raise ValueError(f"pole error {beta!r} is not between 0 and 1")
+    return np.log(vref / level) / -np.log(1 - beta)

@@ -3,8 +3,12 @@
 
 module trim_sequencer #(
     parameter int WAIT = 64,
-    parameter int PRESET_PLUS = 1,
-    parameter int PRESET_MINUS = 2,
+    // The two forced transfers leave INT1 short of Vref by the transfer gain error and half a
+    // cycle of the first transfer's decay, S = 3.5 + 2Cp/Cf cycles of decay (4.6 to 4.9 measured
+    // on transistors), and the count of held samples above 0.75 Vref rounds up by half a count.
+    // N = preset + N_true - S + 0.5 then needs a preset of S - 0.5, about 4 for either sign.
+    parameter int PRESET_PLUS = 4,
+    parameter int PRESET_MINUS = 4,
     parameter int CHOP_PERIOD = 0,     // cycles between chopper swaps, 0 keeps the chopper off
     parameter int VALID_DELAY = 16
 ) (

@@ -26,8 +26,8 @@
 // | outputs[8:0]  | N_MINUS[8:0]     |
 module trim_sequencer_cosim #(
     parameter int WAIT = 64,
-    parameter int PRESET_PLUS = 1,
-    parameter int PRESET_MINUS = 2,
+    parameter int PRESET_PLUS = 4,
+    parameter int PRESET_MINUS = 4,
     parameter int CHOP_PERIOD = 0,
     parameter int VALID_DELAY = 16
 ) (

@@ -59,3 +59,17 @@ def test_error_pct_both_directions():
     assert trim.error_pct(0.0085, 0.01) == pytest.approx(15)
     with pytest.raises(ValueError):
         trim.error_pct(0.01, 0.0)
+
+
+def test_start_error_in_cycles():
+    # 0.5 V decayed for 4.7 cycles at beta = 0.011 gives the level; a factor of 2 in beta
+    # halves the cycles
+    level = 0.5 * (1 - 0.011) ** 4.7
+    assert trim.start_error_cycles(level, 0.5, 0.011) == pytest.approx(4.7, rel=1e-9)
+    assert trim.start_error_cycles(level, 0.5, 0.022) == pytest.approx(4.7 / 2, rel=0.02)
+
+
+@pytest.mark.parametrize("level, beta", [(0.6, 0.011), (-0.47, 0.011), (0.47, -0.01), (float("nan"), 0.011)])
+def test_start_error_refuses_bad_input(level, beta):
+    with pytest.raises(ValueError):
+        trim.start_error_cycles(level, 0.5, beta)

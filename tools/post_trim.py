@@ -49,6 +49,16 @@ def main(folder):
     beta_estimate = trim.beta_from_counts(count_plus, count_minus)
     error = trim.error_pct(beta_estimate, beta_fit)
 
+    # Precharge: the first held sample of each discharge is the extreme of INT1 in trim, and
+    # its shortfall from Vref in cycles of the fitted decay is the start error that the
+    # presets stand for
+    ten = cycles.logic("ten", record.DECISION_OFFSET, 0, exit_cycle, supply)
+    trim_start = int(np.argmax(ten))
+    trim_held = cycles.difference("o1p", "o1n", record.HELD_OFFSET, trim_start, exit_cycle - trim_start)
+    precharge = {"plus": trim_held.max(), "minus": -trim_held.min()}
+    start_error = {sign: trim.start_error_cycles(level, record.VREF, beta_fit)
+                   for sign, level in precharge.items()}
+
     first = cycles.difference("o1p", "o1n", record.HELD_OFFSET, exit_cycle + 1, 16)
     second = cycles.difference("xp", "xn", record.HELD_OFFSET, exit_cycle + 1, 16)
 
@@ -58,6 +68,10 @@ def main(folder):
     print(f"trim_fail = {failed}")
     print(f"beta_fit = {beta_fit:.6f}")
     print(f"beta_estimate = {beta_estimate:.6f}")
+    print(f"precharge_plus_v = {precharge['plus']:.4f}")
+    print(f"precharge_minus_v = {precharge['minus']:.4f}")
+    print(f"start_error_plus_cycles = {start_error['plus']:.2f}")
+    print(f"start_error_minus_cycles = {start_error['minus']:.2f}")
     print(f"fit_coefficient = {coefficient:.5f}")
     print(f"fit_offset_mv = {1e3 * offset:.3f}")
     print(f"peak_int1_after_exit_v = {np.abs(first).max():.4f}")

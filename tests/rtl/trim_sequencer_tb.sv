@@ -7,8 +7,8 @@ module trim_sequencer_tb #(
 
     localparam real PERIOD = 195.3125;
     localparam int WAIT = 64;
-    localparam int PRESET_PLUS = 1;
-    localparam int PRESET_MINUS = 2;
+    localparam int PRESET_PLUS = 4;
+    localparam int PRESET_MINUS = 4;
     localparam int VALID_DELAY = 16;
     localparam int COUNT_MAX = 511;
 
