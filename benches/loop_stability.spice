@@ -1,5 +1,5 @@
 Loop gain of the integrator by Tian's method, differential and common mode, in the held phases
-* Written by tools/generate_loop_stability.py from spice/ota.spice and spice/integrator.spice.
+* Written by tools/generate_loop_stability.py from spice/integrator.spice.
 
 * SUPPLIES AND REFERENCES
 VDDA vdda 0 {vdd}
@@ -24,60 +24,20 @@ XBIAS vdda 0 nbias pbias bias
 .include spice/integrator.spice
 
 * PROBED COPIES
-* integrator_dm has differential probes between the OTA cell and the output chopper.
-* integrator_cm holds ota_split, the OTA with its load gates split from the sense node for the
-* CMFB probe. The operating points of copies and cells are compared at the end, so that a copy
-* that drifted fails the run.
-  .subckt ota_split VDDA VSS INP INN OUTP OUTN VCM NBIAS PBIAS P1 P1B P2 P2B
-
-  * INPUT PAIR AND TAIL
-  XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-  XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-  XM3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  
-
-  * LOADS
-  XM4 OUTP GATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-  XM5 OUTN GATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-
-  * DIFFERENTIAL LOAD
-  * The resistors take about 60% of the output conductance, so the gain is near 33.5 dB and stays
-  * within 4% up to 0.5 V differential. The drain conductances alone rise by up to 10% over that swing.
-  XRLP OUTP OUTMID VSS sky130_fd_pr__res_high_po_0p35 l=115
-  XRLN OUTN OUTMID VSS sky130_fd_pr__res_high_po_0p35 l=115
-
-  * COMMON-MODE SENSE
-  XCSP OUTP CTRL sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-  XCSN OUTN CTRL sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-  * SWITCHED REFERENCE CAPACITORS
-  XCRP RPO RPC sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-  XCRN RNO RNC sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-
-  * Each reference capacitor is charged to VCM - PBIAS in phase 1 and shares charge with the sense
-  * capacitors in phase 2. Sharing happens in phase 2 so that INT2 is undisturbed when the flash samples it early in phase 1.
-  XMR1 RPO P1B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-  XMR2 RPC P1 PBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-  XMR3 RPO P2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-  XMR4 RPO P2B OUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-  XMR5 RPC P2 CTRL VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-  XMR6 RNO P1B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-  XMR7 RNC P1 PBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-  XMR8 RNO P2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-  XMR9 RNO P2B OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-  XMR10 RNC P2 CTRL VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-  * LOOP PROBE BETWEEN THE SENSE NETWORK AND THE LOAD GATES
-  VPROBE GATE CTRL DC 0 AC 0
-  IPROBE 0 CTRL DC 0 AC 0
-  .ends ota_split
+* integrator_dm has differential probes between the OTA cell and the output chopper, and
+* integrator_cm a common-mode probe between the CMFB cell's output and the OTA cell's load
+* gates. Both instantiate the listed cells ota and cmfb, so the margins follow the cells
+* as drawn. The operating points of copies and the integrator are compared at the end, so
+* that a copy that drifted fails the run.
 
 .subckt integrator_dm VDDA VDDD VSS INP INN OUTP OUTN REFP REFN VCM NBIAS PBIAS P1 P1B P1E P1EB P2 P2B V1 FORCE FSIGN DOFF SEN RST CHOP
 * AMPLIFIER
-XOTA VDDA VSS OTAINP OTAINN OTADRVP OTADRVN VCM NBIAS PBIAS P1 P1B P2 P2B ota
+XOTA VDDA VSS OTAINP OTAINN OTADRVP OTADRVN OTACTRL NBIAS ota
 VTP OTAOUTP OTADRVP DC 0 AC 0
 VTN OTAOUTN OTADRVN DC 0 AC 0 180
 ITP 0 OTADRVP DC 0 AC 0
 ITN 0 OTADRVN DC 0 AC 0 180
+XCMFB VDDA VSS OTAOUTP OTAOUTN OTACTRL VCM PBIAS P1 P1B P2 P2B cmfb
 
 * CAPACITORS
 XCSP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 ; 1 pF unit
@@ -194,7 +154,10 @@ CWREFNSW REFNSW VSS 5f
 
 .subckt integrator_cm VDDA VDDD VSS INP INN OUTP OUTN REFP REFN VCM NBIAS PBIAS P1 P1B P1E P1EB P2 P2B V1 FORCE FSIGN DOFF SEN RST CHOP
 * AMPLIFIER
-XOTA VDDA VSS OTAINP OTAINN OTAOUTP OTAOUTN VCM NBIAS PBIAS P1 P1B P2 P2B ota_split
+XOTA VDDA VSS OTAINP OTAINN OTAOUTP OTAOUTN OTACTRL NBIAS ota
+XCMFB VDDA VSS OTAOUTP OTAOUTN CMFBCTRL VCM PBIAS P1 P1B P2 P2B cmfb
+VPROBE OTACTRL CMFBCTRL DC 0 AC 0
+IPROBE 0 CMFBCTRL DC 0 AC 0
 
 * CAPACITORS
 XCSP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 ; 1 pF unit
@@ -326,7 +289,7 @@ CLdphi2N odphi2n 0 100f
 LSPdphi2 xdphi2.sump odphi2p 1e9
 LSNdphi2 xdphi2.sumn odphi2n 1e9
 BSVdphi2 sdphi2 0 V = v(pbias) + 100 * ((v(xdphi2.otaoutp) + v(xdphi2.otaoutn)) / 2 - v(vcm))
-LSVdphi2 sdphi2 xdphi2.xota.ctrl 1e9
+LSVdphi2 sdphi2 xdphi2.otactrl 1e9
 RIdphi1loadP vcm idphi1loadp 100
 RIdphi1loadN vcm idphi1loadn 100
 Xdphi1load vdda vddd 0 idphi1loadp idphi1loadn odphi1loadp odphi1loadn refp refn vcm nbias pbias high low high low low high
@@ -334,11 +297,11 @@ Xdphi1load vdda vddd 0 idphi1loadp idphi1loadn odphi1loadp odphi1loadn refp refn
 Xdphi1loadL vdda vddd 0 odphi1loadp odphi1loadn ldphi1loadp ldphi1loadn refp refn vcm nbias pbias high low high low low high
 + high low low high high high low integrator
 BSVdphi1loadL sdphi1loadl 0 V = v(pbias) + 100 * ((v(xdphi1loadl.otaoutp) + v(xdphi1loadl.otaoutn)) / 2 - v(vcm))
-LSVdphi1loadL sdphi1loadl xdphi1loadl.xota.ctrl 1e9
+LSVdphi1loadL sdphi1loadl xdphi1loadl.otactrl 1e9
 LSPdphi1load xdphi1load.sump odphi1loadp 1e9
 LSNdphi1load xdphi1load.sumn odphi1loadn 1e9
 BSVdphi1load sdphi1load 0 V = v(pbias) + 100 * ((v(xdphi1load.otaoutp) + v(xdphi1load.otaoutn)) / 2 - v(vcm))
-LSVdphi1load sdphi1load xdphi1load.xota.ctrl 1e9
+LSVdphi1load sdphi1load xdphi1load.otactrl 1e9
 RIdphi1P vcm idphi1p 100
 RIdphi1N vcm idphi1n 100
 Xdphi1 vdda vddd 0 idphi1p idphi1n odphi1p odphi1n refp refn vcm nbias pbias high low high low low high
@@ -348,7 +311,7 @@ CLdphi1N odphi1n 0 100f
 LSPdphi1 xdphi1.sump odphi1p 1e9
 LSNdphi1 xdphi1.sumn odphi1n 1e9
 BSVdphi1 sdphi1 0 V = v(pbias) + 100 * ((v(xdphi1.otaoutp) + v(xdphi1.otaoutn)) / 2 - v(vcm))
-LSVdphi1 sdphi1 xdphi1.xota.ctrl 1e9
+LSVdphi1 sdphi1 xdphi1.otactrl 1e9
 
 * COMMON-MODE LOOPS
 RIcphi2P vcm icphi2p 100
@@ -360,7 +323,7 @@ CLcphi2N ocphi2n 0 100f
 LSPcphi2 xcphi2.sump ocphi2p 1e9
 LSNcphi2 xcphi2.sumn ocphi2n 1e9
 BSVcphi2 scphi2 0 V = v(pbias) + 100 * ((v(xcphi2.otaoutp) + v(xcphi2.otaoutn)) / 2 - v(vcm))
-LSVcphi2 scphi2 xcphi2.xota.ctrl 1e9
+LSVcphi2 scphi2 xcphi2.otactrl 1e9
 RIcphi1loadP vcm icphi1loadp 100
 RIcphi1loadN vcm icphi1loadn 100
 Xcphi1load vdda vddd 0 icphi1loadp icphi1loadn ocphi1loadp ocphi1loadn refp refn vcm nbias pbias high low high low low high
@@ -368,11 +331,11 @@ Xcphi1load vdda vddd 0 icphi1loadp icphi1loadn ocphi1loadp ocphi1loadn refp refn
 Xcphi1loadL vdda vddd 0 ocphi1loadp ocphi1loadn lcphi1loadp lcphi1loadn refp refn vcm nbias pbias high low high low low high
 + high low low high high high low integrator
 BSVcphi1loadL scphi1loadl 0 V = v(pbias) + 100 * ((v(xcphi1loadl.otaoutp) + v(xcphi1loadl.otaoutn)) / 2 - v(vcm))
-LSVcphi1loadL scphi1loadl xcphi1loadl.xota.ctrl 1e9
+LSVcphi1loadL scphi1loadl xcphi1loadl.otactrl 1e9
 LSPcphi1load xcphi1load.sump ocphi1loadp 1e9
 LSNcphi1load xcphi1load.sumn ocphi1loadn 1e9
 BSVcphi1load scphi1load 0 V = v(pbias) + 100 * ((v(xcphi1load.otaoutp) + v(xcphi1load.otaoutn)) / 2 - v(vcm))
-LSVcphi1load scphi1load xcphi1load.xota.ctrl 1e9
+LSVcphi1load scphi1load xcphi1load.otactrl 1e9
 RIcphi1P vcm icphi1p 100
 RIcphi1N vcm icphi1n 100
 Xcphi1 vdda vddd 0 icphi1p icphi1n ocphi1p ocphi1n refp refn vcm nbias pbias high low high low low high
@@ -382,7 +345,7 @@ CLcphi1N ocphi1n 0 100f
 LSPcphi1 xcphi1.sump ocphi1p 1e9
 LSNcphi1 xcphi1.sumn ocphi1n 1e9
 BSVcphi1 scphi1 0 V = v(pbias) + 100 * ((v(xcphi1.otaoutp) + v(xcphi1.otaoutn)) / 2 - v(vcm))
-LSVcphi1 scphi1 xcphi1.xota.ctrl 1e9
+LSVcphi1 scphi1 xcphi1.otactrl 1e9
 
 * REFERENCE CELL FOR THE COMPARISON
 RIrphi2P vcm irphi2p 100
@@ -394,7 +357,7 @@ CLrphi2N orphi2n 0 100f
 LSPrphi2 xrphi2.sump orphi2p 1e9
 LSNrphi2 xrphi2.sumn orphi2n 1e9
 BSVrphi2 srphi2 0 V = v(pbias) + 100 * ((v(xrphi2.otaoutp) + v(xrphi2.otaoutn)) / 2 - v(vcm))
-LSVrphi2 srphi2 xrphi2.xota.ctrl 1e9
+LSVrphi2 srphi2 xrphi2.otactrl 1e9
 
 .control
 set num_threads=1
@@ -403,46 +366,46 @@ op
 * VOLTAGE INJECTION
 alter @v.xdphi2.vtp[acmag]=1
 alter @v.xdphi2.vtn[acmag]=1
-alter @v.xcphi2.xota.vprobe[acmag]=1
+alter @v.xcphi2.vprobe[acmag]=1
 alter @v.xdphi1load.vtp[acmag]=1
 alter @v.xdphi1load.vtn[acmag]=1
-alter @v.xcphi1load.xota.vprobe[acmag]=1
+alter @v.xcphi1load.vprobe[acmag]=1
 alter @v.xdphi1.vtp[acmag]=1
 alter @v.xdphi1.vtn[acmag]=1
-alter @v.xcphi1.xota.vprobe[acmag]=1
+alter @v.xcphi1.vprobe[acmag]=1
 ac dec 20 10k 10g
 let vdrv_dphi2 = (v(xdphi2.otadrvp) - v(xdphi2.otadrvn)) / 2
 let vload_dphi2 = (v(xdphi2.otaoutp) - v(xdphi2.otaoutn)) / 2
-let vdrv_cphi2 = v(xcphi2.xota.ctrl)
-let vload_cphi2 = v(xcphi2.xota.gate)
+let vdrv_cphi2 = v(xcphi2.cmfbctrl)
+let vload_cphi2 = v(xcphi2.otactrl)
 let vdrv_dphi1load = (v(xdphi1load.otadrvp) - v(xdphi1load.otadrvn)) / 2
 let vload_dphi1load = (v(xdphi1load.otaoutp) - v(xdphi1load.otaoutn)) / 2
-let vdrv_cphi1load = v(xcphi1load.xota.ctrl)
-let vload_cphi1load = v(xcphi1load.xota.gate)
+let vdrv_cphi1load = v(xcphi1load.cmfbctrl)
+let vload_cphi1load = v(xcphi1load.otactrl)
 let vdrv_dphi1 = (v(xdphi1.otadrvp) - v(xdphi1.otadrvn)) / 2
 let vload_dphi1 = (v(xdphi1.otaoutp) - v(xdphi1.otaoutn)) / 2
-let vdrv_cphi1 = v(xcphi1.xota.ctrl)
-let vload_cphi1 = v(xcphi1.xota.gate)
+let vdrv_cphi1 = v(xcphi1.cmfbctrl)
+let vload_cphi1 = v(xcphi1.otactrl)
 
 * CURRENT INJECTION
 alter @v.xdphi2.vtp[acmag]=0
 alter @v.xdphi2.vtn[acmag]=0
-alter @v.xcphi2.xota.vprobe[acmag]=0
+alter @v.xcphi2.vprobe[acmag]=0
 alter @i.xdphi2.itp[acmag]=1
 alter @i.xdphi2.itn[acmag]=1
-alter @i.xcphi2.xota.iprobe[acmag]=1
+alter @i.xcphi2.iprobe[acmag]=1
 alter @v.xdphi1load.vtp[acmag]=0
 alter @v.xdphi1load.vtn[acmag]=0
-alter @v.xcphi1load.xota.vprobe[acmag]=0
+alter @v.xcphi1load.vprobe[acmag]=0
 alter @i.xdphi1load.itp[acmag]=1
 alter @i.xdphi1load.itn[acmag]=1
-alter @i.xcphi1load.xota.iprobe[acmag]=1
+alter @i.xcphi1load.iprobe[acmag]=1
 alter @v.xdphi1.vtp[acmag]=0
 alter @v.xdphi1.vtn[acmag]=0
-alter @v.xcphi1.xota.vprobe[acmag]=0
+alter @v.xcphi1.vprobe[acmag]=0
 alter @i.xdphi1.itp[acmag]=1
 alter @i.xdphi1.itn[acmag]=1
-alter @i.xcphi1.xota.iprobe[acmag]=1
+alter @i.xcphi1.iprobe[acmag]=1
 ac dec 20 10k 10g
 
 * LOOP GAIN AND MARGIN
@@ -472,7 +435,7 @@ echo "pm_diff_phi2_deg = $&pm_diff_phi2_deg"
 echo "ugf_diff_phi2_mhz = $&ugf_diff_phi2_mhz"
 echo "dc_loop_gain_diff_phi2 = $&dcgain_dphi2"
 
-let iprobe_cphi2 = i(v.xcphi2.xota.vprobe)
+let iprobe_cphi2 = i(v.xcphi2.vprobe)
 let tv_cphi2 = -ac1.vdrv_cphi2 / ac1.vload_cphi2
 let ti_cphi2 = -(1 + iprobe_cphi2) / iprobe_cphi2
 let loop_cphi2 = (tv_cphi2 * ti_cphi2 - 1) / (2 + tv_cphi2 + ti_cphi2)
@@ -518,7 +481,7 @@ echo "pm_diff_phi1load_deg = $&pm_diff_phi1load_deg"
 echo "ugf_diff_phi1load_mhz = $&ugf_diff_phi1load_mhz"
 echo "dc_loop_gain_diff_phi1load = $&dcgain_dphi1load"
 
-let iprobe_cphi1load = i(v.xcphi1load.xota.vprobe)
+let iprobe_cphi1load = i(v.xcphi1load.vprobe)
 let tv_cphi1load = -ac1.vdrv_cphi1load / ac1.vload_cphi1load
 let ti_cphi1load = -(1 + iprobe_cphi1load) / iprobe_cphi1load
 let loop_cphi1load = (tv_cphi1load * ti_cphi1load - 1) / (2 + tv_cphi1load + ti_cphi1load)
@@ -564,7 +527,7 @@ echo "pm_diff_phi1_deg = $&pm_diff_phi1_deg"
 echo "ugf_diff_phi1_mhz = $&ugf_diff_phi1_mhz"
 echo "dc_loop_gain_diff_phi1 = $&dcgain_dphi1"
 
-let iprobe_cphi1 = i(v.xcphi1.xota.vprobe)
+let iprobe_cphi1 = i(v.xcphi1.vprobe)
 let tv_cphi1 = -ac1.vdrv_cphi1 / ac1.vload_cphi1
 let ti_cphi1 = -(1 + iprobe_cphi1) / iprobe_cphi1
 let loop_cphi1 = (tv_cphi1 * ti_cphi1 - 1) / (2 + tv_cphi1 + ti_cphi1)
@@ -594,7 +557,7 @@ let diff_mv = abs(op1.v(xdphi2.xota.tail) - op1.v(xcphi2.xota.tail)) * 1e3
 if diff_mv > worst_mv
   let worst_mv = diff_mv
 end
-let diff_mv = abs(op1.v(xdphi2.xota.ctrl) - op1.v(xcphi2.xota.ctrl)) * 1e3
+let diff_mv = abs(op1.v(xdphi2.otactrl) - op1.v(xcphi2.otactrl)) * 1e3
 if diff_mv > worst_mv
   let worst_mv = diff_mv
 end
@@ -610,7 +573,7 @@ let diff_mv = abs(op1.v(xdphi1load.xota.tail) - op1.v(xcphi1load.xota.tail)) * 1
 if diff_mv > worst_mv
   let worst_mv = diff_mv
 end
-let diff_mv = abs(op1.v(xdphi1load.xota.ctrl) - op1.v(xcphi1load.xota.ctrl)) * 1e3
+let diff_mv = abs(op1.v(xdphi1load.otactrl) - op1.v(xcphi1load.otactrl)) * 1e3
 if diff_mv > worst_mv
   let worst_mv = diff_mv
 end
@@ -626,7 +589,7 @@ let diff_mv = abs(op1.v(xdphi1.xota.tail) - op1.v(xcphi1.xota.tail)) * 1e3
 if diff_mv > worst_mv
   let worst_mv = diff_mv
 end
-let diff_mv = abs(op1.v(xdphi1.xota.ctrl) - op1.v(xcphi1.xota.ctrl)) * 1e3
+let diff_mv = abs(op1.v(xdphi1.otactrl) - op1.v(xcphi1.otactrl)) * 1e3
 if diff_mv > worst_mv
   let worst_mv = diff_mv
 end
@@ -642,7 +605,7 @@ let diff_mv = abs(op1.v(xdphi2.xota.tail) - op1.v(xrphi2.xota.tail)) * 1e3
 if diff_mv > worst_mv
   let worst_mv = diff_mv
 end
-let diff_mv = abs(op1.v(xdphi2.xota.ctrl) - op1.v(xrphi2.xota.ctrl)) * 1e3
+let diff_mv = abs(op1.v(xdphi2.otactrl) - op1.v(xrphi2.otactrl)) * 1e3
 if diff_mv > worst_mv
   let worst_mv = diff_mv
 end

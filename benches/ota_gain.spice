@@ -33,7 +33,8 @@ RINN inns inn 100
 
 * OPEN-LOOP OTA
 * The outputs carry the next integrator's sampling capacitors.
-XOPEN vota 0 inp inn outp outn vcm nbias pbias p1 p1b p2 p2b ota
+XOPEN vota 0 inp inn outp outn ctrl_open nbias ota
+XOPENCM vota 0 outp outn ctrl_open vcm pbias p1 p1b p2 p2b cmfb
 CLP outp 0 1p
 CLN outn 0 1p
 
@@ -42,11 +43,12 @@ VHP hps vcms 0
 VHN hns vcms 0
 RHP hps houtp 100
 RHN hns houtn 100
-XHELD vdda 0 inp inn houtp houtn vcm nbias pbias p1 p1b p2 p2b ota
+XHELD vdda 0 inp inn houtp houtn ctrl_held nbias ota
+XHELDCM vdda 0 houtp houtn ctrl_held vcm pbias p1 p1b p2 p2b cmfb
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vid) i(vhp) i(vhn) i(vota) v(nbias) v(pbias) v(xopen.tail) v(xopen.ctrl)
+save v(outp) v(outn) v(vid) i(vhp) i(vhn) i(vota) v(nbias) v(pbias) v(xopen.tail) v(ctrl_open)
 tran 1n 41.015625u uic
 let vdiff = v(outp) - v(outn)
 let outcm_wave = (v(outp) + v(outn)) / 2
@@ -184,7 +186,7 @@ echo "gain_db_p600 = $&gain_db_p600"
 meas tran vnb find v(nbias) at=2u
 meas tran vpb find v(pbias) at=2u
 meas tran vtail find v(xopen.tail) at=2u
-meas tran vctrl find v(xopen.ctrl) at=2u
+meas tran vctrl find v(ctrl_open) at=2u
 meas tran vcmo find v(outp) at=2u
 .endc
 .end

@@ -1,7 +1,8 @@
 .subckt integrator VDDA VDDD VSS INP INN OUTP OUTN REFP REFN VCM NBIAS PBIAS P1 P1B P1E P1EB P2 P2B V1 FORCE FSIGN DOFF SEN RST CHOP
 
 * AMPLIFIER
-XOTA VDDA VSS OTAINP OTAINN OTAOUTP OTAOUTN VCM NBIAS PBIAS P1 P1B P2 P2B ota
+XOTA VDDA VSS OTAINP OTAINN OTAOUTP OTAOUTN OTACTRL NBIAS ota
+XCMFB VDDA VSS OTAOUTP OTAOUTN OTACTRL VCM PBIAS P1 P1B P2 P2B cmfb
 
 * CAPACITORS
 XCSP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 ; 1 pF unit

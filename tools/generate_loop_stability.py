@@ -2,34 +2,14 @@
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-OTA = ROOT / "spice" / "ota.spice"
 INTEGRATOR = ROOT / "spice" / "integrator.spice"
 BENCH = ROOT / "benches" / "loop_stability.spice"
 
 PORTS = ("VDDA VDDD VSS INP INN OUTP OUTN REFP REFN VCM NBIAS PBIAS "
          "P1 P1B P1E P1EB P2 P2B V1 FORCE FSIGN DOFF SEN RST CHOP")
-OTA_INSTANCE = "XOTA VDDA VSS OTAINP OTAINN OTAOUTP OTAOUTN VCM NBIAS PBIAS P1 P1B P2 P2B ota"
+OTA_INSTANCE = "XOTA VDDA VSS OTAINP OTAINN OTAOUTP OTAOUTN OTACTRL NBIAS ota"
+CMFB_INSTANCE = "XCMFB VDDA VSS OTAOUTP OTAOUTN OTACTRL VCM PBIAS P1 P1B P2 P2B cmfb"
 CONFIGURATIONS = ("phi2", "phi1load", "phi1")
-
-
-def split_ota():
-    """The OTA with its load gates on their own node, probed from the sense network."""
-    lines = []
-    for line in OTA.read_text().splitlines():
-        if line.startswith(("XM4 ", "XM5 ")):
-            if " CTRL VDDA VDDA " not in line:
-                raise SystemExit("ota.spice: load devices XM4 and XM5 must have their gates on CTRL")
-            line = line.replace(" CTRL VDDA VDDA ", " GATE VDDA VDDA ")
-        lines.append(line.split(" ;")[0])
-    text = "\n".join(lines).strip()
-    if not text.startswith(".subckt ota ") or not text.endswith(".ends ota"):
-        raise SystemExit("ota.spice: expected one subcircuit named ota")
-    text = text.replace(".subckt ota ", ".subckt ota_split ", 1)
-    text = text[: -len(".ends ota")] + ("* LOOP PROBE BETWEEN THE SENSE NETWORK AND THE LOAD GATES\n"
-                                        "VPROBE GATE CTRL DC 0 AC 0\n"
-                                        "IPROBE 0 CTRL DC 0 AC 0\n"
-                                        ".ends ota_split")
-    return "\n".join("  " + line if line else "" for line in text.splitlines())
 
 
 def integrator_body():
@@ -38,8 +18,9 @@ def integrator_body():
     if header.split()[:2] != [".subckt", "integrator"] or " ".join(header.split()[2:]) != PORTS:
         raise SystemExit("integrator.spice: ports differ from the ones this bench drives")
     body = body.rsplit(".ends integrator", 1)[0].strip("\n")
-    if body.count(OTA_INSTANCE) != 1:
-        raise SystemExit("integrator.spice: OTA instance not found")
+    for instance in (OTA_INSTANCE, CMFB_INSTANCE):
+        if body.count(instance) != 1:
+            raise SystemExit(f"integrator.spice: instance not found: {instance}")
     return body
 
 
@@ -55,7 +36,7 @@ def servo(tag, path):
     return [f"LSP{tag} {path}.sump o{tag}p 1e9",
             f"LSN{tag} {path}.sumn o{tag}n 1e9",
             f"BSV{tag} s{tag} 0 V = v(pbias) + 100 * ((v({path}.otaoutp) + v({path}.otaoutn)) / 2 - v(vcm))",
-            f"LSV{tag} s{tag} {path}.xota.ctrl 1e9"]
+            f"LSV{tag} s{tag} {path}.otactrl 1e9"]
 
 
 def loop_block(kind, configuration):
@@ -69,7 +50,7 @@ def loop_block(kind, configuration):
         lines += [f"X{tag}L vdda vddd 0 o{tag}p o{tag}n l{tag}p l{tag}n refp refn vcm nbias pbias {phases}",
                   "+ high low low high high high low integrator",
                   f"BSV{tag}L s{tag}l 0 V = v(pbias) + 100 * ((v(x{tag}l.otaoutp) + v(x{tag}l.otaoutn)) / 2 - v(vcm))",
-                  f"LSV{tag}L s{tag}l x{tag}l.xota.ctrl 1e9"]
+                  f"LSV{tag}L s{tag}l x{tag}l.otactrl 1e9"]
     else:
         lines += [f"CL{tag}P o{tag}p 0 100f", f"CL{tag}N o{tag}n 0 100f"]
     return lines + servo(tag, f"x{tag}")
@@ -83,9 +64,12 @@ def netlist():
                                 "VTN OTAOUTN OTADRVN DC 0 AC 0 180\n"
                                 "ITP 0 OTADRVP DC 0 AC 0\n"
                                 "ITN 0 OTADRVN DC 0 AC 0 180")
-    common = body.replace(OTA_INSTANCE, OTA_INSTANCE[:-len(" ota")] + " ota_split")
+    common = body.replace(CMFB_INSTANCE,
+                          CMFB_INSTANCE.replace(" OTACTRL ", " CMFBCTRL ") + "\n"
+                          "VPROBE OTACTRL CMFBCTRL DC 0 AC 0\n"
+                          "IPROBE 0 CMFBCTRL DC 0 AC 0")
     lines = ["Loop gain of the integrator by Tian's method, differential and common mode, in the held phases",
-             "* Written by tools/generate_loop_stability.py from spice/ota.spice and spice/integrator.spice.",
+             "* Written by tools/generate_loop_stability.py from spice/integrator.spice.",
              "",
              "* SUPPLIES AND REFERENCES",
              "VDDA vdda 0 {vdd}",
@@ -110,11 +94,11 @@ def netlist():
              ".include spice/integrator.spice",
              "",
              "* PROBED COPIES",
-             "* integrator_dm has differential probes between the OTA cell and the output chopper.",
-             "* integrator_cm holds ota_split, the OTA with its load gates split from the sense node for the",
-             "* CMFB probe. The operating points of copies and cells are compared at the end, so that a copy",
-             "* that drifted fails the run.",
-             split_ota(),
+             "* integrator_dm has differential probes between the OTA cell and the output chopper, and",
+             "* integrator_cm a common-mode probe between the CMFB cell's output and the OTA cell's load",
+             "* gates. Both instantiate the listed cells ota and cmfb, so the margins follow the cells",
+             "* as drawn. The operating points of copies and the integrator are compared at the end, so",
+             "* that a copy that drifted fails the run.",
              "",
              f".subckt integrator_dm {PORTS}",
              differential,
@@ -142,18 +126,18 @@ def control():
     lines = ["", ".control", "set num_threads=1", "op", "", "* VOLTAGE INJECTION"]
     for c in CONFIGURATIONS:
         lines += [f"alter @v.xd{c}.vtp[acmag]=1", f"alter @v.xd{c}.vtn[acmag]=1",
-                  f"alter @v.xc{c}.xota.vprobe[acmag]=1"]
+                  f"alter @v.xc{c}.vprobe[acmag]=1"]
     lines.append("ac dec 20 10k 10g")
     for c in CONFIGURATIONS:
         lines += [f"let vdrv_d{c} = (v(xd{c}.otadrvp) - v(xd{c}.otadrvn)) / 2",
                   f"let vload_d{c} = (v(xd{c}.otaoutp) - v(xd{c}.otaoutn)) / 2",
-                  f"let vdrv_c{c} = v(xc{c}.xota.ctrl)",
-                  f"let vload_c{c} = v(xc{c}.xota.gate)"]
+                  f"let vdrv_c{c} = v(xc{c}.cmfbctrl)",
+                  f"let vload_c{c} = v(xc{c}.otactrl)"]
     lines += ["", "* CURRENT INJECTION"]
     for c in CONFIGURATIONS:
         lines += [f"alter @v.xd{c}.vtp[acmag]=0", f"alter @v.xd{c}.vtn[acmag]=0",
-                  f"alter @v.xc{c}.xota.vprobe[acmag]=0", f"alter @i.xd{c}.itp[acmag]=1",
-                  f"alter @i.xd{c}.itn[acmag]=1", f"alter @i.xc{c}.xota.iprobe[acmag]=1"]
+                  f"alter @v.xc{c}.vprobe[acmag]=0", f"alter @i.xd{c}.itp[acmag]=1",
+                  f"alter @i.xd{c}.itn[acmag]=1", f"alter @i.xc{c}.iprobe[acmag]=1"]
     lines += ["ac dec 20 10k 10g", "", "* LOOP GAIN AND MARGIN",
               "* T = (Tv Ti - 1) / (2 + Tv + Ti), positive real at DC for negative feedback.",
               "let pm_diff_deg = 360", "let pm_cm_deg = 360"]
@@ -163,7 +147,7 @@ def control():
             if kind == "d":
                 lines.append(f"let iprobe_{t} = (i(v.xd{c}.vtp) - i(v.xd{c}.vtn)) / 2")
             else:
-                lines.append(f"let iprobe_{t} = i(v.xc{c}.xota.vprobe)")
+                lines.append(f"let iprobe_{t} = i(v.xc{c}.vprobe)")
             lines += [f"let tv_{t} = -ac1.vdrv_{t} / ac1.vload_{t}",
                       f"let ti_{t} = -(1 + iprobe_{t}) / iprobe_{t}",
                       f"let loop_{t} = (tv_{t} * ti_{t} - 1) / (2 + tv_{t} + ti_{t})",
@@ -189,9 +173,9 @@ def control():
     lines += ["* COPIES AGAINST CELLS", "* Every node below must agree within 2 mV at the operating point.",
               "let worst_mv = 0"]
     pairs = [(f"xd{c}.{node}", f"xc{c}.{node}")
-             for c in CONFIGURATIONS for node in ("xota.tail", "xota.ctrl", "sump", "otaoutp")]
+             for c in CONFIGURATIONS for node in ("xota.tail", "otactrl", "sump", "otaoutp")]
     pairs += [(f"xdphi2.{node}", f"xrphi2.{node}")
-              for node in ("xota.tail", "xota.ctrl", "sump", "otaoutp", "topp", "botp")]
+              for node in ("xota.tail", "otactrl", "sump", "otaoutp", "topp", "botp")]
     for a, b in pairs:
         lines += [f"let diff_mv = abs(op1.v({a}) - op1.v({b})) * 1e3",
                   "if diff_mv > worst_mv", "  let worst_mv = diff_mv", "end"]
