@@ -34,6 +34,29 @@ def strobe_low_changes(columns, strobe, outputs, supply):
     return changes
 
 
+def trim_decision_errors(held, taps, sign, decision, margin=0.005):
+    """Trim compares that disagree with the held INT1 against the taps by more than margin.
+
+    held is INT1's held differential output at each compare, taps the tap difference (T7 - T1),
+    sign the SGN level (0 compares against +taps, 1 against -taps) and decision the
+    comparator's Q, which reads 1 when INT1 lies beyond the selected tap.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (held, taps, sign, decision)]
+    if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size == 0:
+        raise ValueError("held samples, taps, signs and decisions must be equal, non-empty records")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise ValueError("records hold non-finite samples")
+    held, taps, sign, decision = arrays
+    if not (np.all(np.isin(sign, (0, 1))) and np.all(np.isin(decision, (0, 1)))):
+        raise ValueError("signs and decisions must be 0 or 1")
+    if not margin > 0:
+        raise ValueError(f"margin {margin!r} is not positive")
+    excess = np.where(sign == 0, held - taps, -taps - held)
+    expected = excess > 0
+    clear = np.abs(excess) > margin
+    return int(np.count_nonzero(clear & (expected != (decision == 1))))
+
+
 def decisions_agree(first, second, tolerance=1):
     """True when two runs' trim counts agree within the tolerance, count by count."""
     if set(first) != set(second) or not first:

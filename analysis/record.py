@@ -10,6 +10,9 @@ COUNT_BITS = 9
 HELD_OFFSET = 14          # late in phase 1, after INT1 recovers from Cs2
 DECISION_OFFSET = 24      # middle of phase 2, latches settled
 STROBED_OFFSET = -1       # end of the previous phase 2, X held for the strobe
+TRIM_STROBE_OFFSET = 12   # late in phase 1, where the trim strobe is high at every corner
+
+FLASH_OUTPUTS = ("th0", "th1", "th2", "v1", "th4", "th5", "th6")
 
 
 def count_value(cycles, prefix, supply, cycle=None):
@@ -61,3 +64,25 @@ def corrected_output(bits, decisions, beta_estimate):
     v1 = 2.0 * decisions - 1.0
     v3 = loop.thermometer_to_level(bits)
     return loop.correct(v1, v3, beta_estimate)
+
+
+def from_first_edge(columns, cycles):
+    """The capture from the first clock edge on, where every latch has left its operating point."""
+    return {name: values[cycles.first:] for name, values in columns.items()}
+
+
+def trim_compares(cycles, supply, least=8):
+    """Held INT1, taps, SGN and Q of every trim compare, for decisions.trim_decision_errors."""
+    strobed = cycles.sample("strt", TRIM_STROBE_OFFSET) > 0.5 * supply
+    index = np.nonzero(strobed)[0]
+    if index.size < least:
+        raise ValueError(f"only {index.size} trim compares in the capture")
+
+    def at(name, offset, logic=False):
+        if logic:
+            return np.array([cycles.logic(name, offset, int(n), 1, supply)[0] for n in index])
+        return np.array([cycles.sample(name, offset, int(n), 1)[0] for n in index])
+
+    held = at("o1p", HELD_OFFSET) - at("o1n", HELD_OFFSET)
+    taps = at("t7", HELD_OFFSET) - at("t1", HELD_OFFSET)
+    return held, taps, at("sgn", HELD_OFFSET, True), at("trimcmp", DECISION_OFFSET, True)

@@ -41,7 +41,22 @@ def write(path, beta=0.0125, count_plus=24, count_minus=23, trim_cycles=40, cycl
         x_cycle[lead + k * points - 1:lead + (k + 1) * points - 1] = second[k]
     x_cycle[lead + cycles * points - 1:] = second[-1]
 
-    columns = {"time": time, "p1": p1, "ten": SUPPLY * per_cycle(ten)}
+    # Trim: INT1 precharged to +Vref, then -Vref, decaying at beta with the compare against
+    # ±0.75 Vref strobed late in phase 1
+    half = trim_cycles // 2
+    sign = (n >= half) & (n < trim_cycles)
+    age = np.where(sign, n - half, n)
+    decay = np.where(sign, -1.0, 1.0) * (1 - beta) ** age
+    first = np.where(n < trim_cycles, decay, first)
+    compare = (np.abs(decay) > 0.75) & (n < trim_cycles)
+    strt = np.zeros(total)
+    for k in np.nonzero(n < trim_cycles)[0]:
+        strt[lead + k * points + 8:lead + k * points + 15] = SUPPLY
+
+    columns = {"time": time, "p1": p1, "ten": SUPPLY * per_cycle(ten), "strb": p1.copy(),
+               "strt": strt, "sgn": SUPPLY * per_cycle(sign.astype(float)),
+               "trimcmp": SUPPLY * per_cycle(compare.astype(float)),
+               "t7": np.full(total, 0.9 + 0.1875), "t1": np.full(total, 0.9 - 0.1875)}
     for k in range(7):
         name = "v1" if k == 3 else f"th{k}"
         columns[name] = SUPPLY * per_cycle(bits[:, k])

@@ -121,3 +121,45 @@ def test_capture_grid_is_checked(tmp_path):
     columns["p1"][200:240] = 0.0
     with pytest.raises(ValueError):
         capture.Cycles(columns)
+
+
+def rewrite(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.9e")
+
+
+def test_resolved_decisions_read_zero(tmp_path):
+    synthetic_capture.write(tmp_path / "capture.txt")
+    for script in ("post_modulator.py", "post_trim.py"):
+        code, figures, error = run_post(script, tmp_path)
+        assert code == 0, error
+        assert figures["strobe_low_changes"] == 0
+        assert figures["trim_decision_errors"] == 0
+
+
+def test_unresolved_decisions_are_counted(tmp_path):
+    columns = synthetic_capture.write(tmp_path / "capture.txt")
+    points = capture.POINTS_PER_CYCLE
+    cycles = capture.Cycles(columns)
+    # V1 toggles inside the strobe's low half of cycle 60 and back in cycle 61
+    start = cycles.first + 60 * points + 20
+    columns["v1"][start:cycles.first + 61 * points + 20] = (
+        synthetic_capture.SUPPLY - columns["v1"][start:cycles.first + 61 * points + 20])
+    # The third trim compare reads the wrong way
+    third = cycles.first + 2 * points
+    columns["trimcmp"][third:third + points] = synthetic_capture.SUPPLY - columns["trimcmp"][third:third + points]
+    rewrite(tmp_path / "capture.txt", columns)
+    code, figures, error = run_post("post_trim.py", tmp_path)
+    assert figures["strobe_low_changes"] == 2
+    assert figures["trim_decision_errors"] == 1
+
+
+def test_capture_without_trim_compares_fails(tmp_path):
+    columns = synthetic_capture.write(tmp_path / "capture.txt")
+    columns["strt"][:] = 0.0
+    rewrite(tmp_path / "capture.txt", columns)
+    for script in ("post_modulator.py", "post_trim.py"):
+        code, figures, _ = run_post(script, tmp_path)
+        assert code != 0 and "trim_decision_errors" not in figures

@@ -58,3 +58,36 @@ def test_counts_agree_within_one_in_both_orders():
     assert not decisions.decisions_agree({"n_plus": 26, "n_minus": 25}, {"n_plus": 24, "n_minus": 25})
     with pytest.raises(ValueError):
         decisions.decisions_agree({"n_plus": 24}, {"n_minus": 24})
+
+
+def test_trim_decisions_against_the_taps():
+    taps = np.full(6, 0.375)
+    held = np.array([0.40, 0.35, 0.38, -0.40, -0.35, -0.377])
+    sign = np.array([0, 0, 0, 1, 1, 1])
+    right = np.array([1, 0, 1, 1, 0, 1])
+    assert decisions.trim_decision_errors(held, taps, sign, right) == 0
+    # Each wrong answer beyond the margin counts once; a swapped sign flips every one of them
+    wrong = right.copy()
+    wrong[[0, 4]] = 1 - wrong[[0, 4]]
+    assert decisions.trim_decision_errors(held, taps, sign, wrong) == 2
+    assert decisions.trim_decision_errors(held, taps, 1 - sign, right) == 4
+
+
+def test_trim_decisions_inside_the_margin_are_not_counted():
+    held = np.array([0.378, 0.372])
+    taps = np.full(2, 0.375)
+    assert decisions.trim_decision_errors(held, taps, np.zeros(2), np.array([0, 1])) == 0
+    # With a margin below 3 mV both become errors, so a factor of 2 in the margin shows
+    assert decisions.trim_decision_errors(held, taps, np.zeros(2), np.array([0, 1]), margin=0.0025) == 2
+
+
+def test_trim_decisions_refuse_garbled_records():
+    good = [np.array([0.4]), np.array([0.375]), np.array([0]), np.array([1])]
+    with pytest.raises(ValueError):
+        decisions.trim_decision_errors(good[0], good[1], good[2], np.array([0.5]))
+    with pytest.raises(ValueError):
+        decisions.trim_decision_errors(np.array([np.nan]), *good[1:])
+    with pytest.raises(ValueError):
+        decisions.trim_decision_errors(np.array([]), np.array([]), np.array([]), np.array([]))
+    with pytest.raises(ValueError):
+        decisions.trim_decision_errors(good[0], np.array([0.375, 0.375]), good[2], good[3])

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from analysis import capture, record, spectrum, trim  # noqa: E402
+from analysis import capture, decisions, record, spectrum, trim  # noqa: E402
 
 RECORD = 1024
 TONE_BIN = 3
@@ -27,16 +27,16 @@ def main(folder):
     count_minus = record.count_value(cycles, "nm", supply)
 
     bits = record.thermometer(cycles, start, RECORD, supply)
-    decisions = bits[:, 3]
+    msb = bits[:, 3]
     held_x = cycles.difference("xp", "xn", record.STROBED_OFFSET, start, RECORD)
     errors, never = record.code_errors(bits, held_x, CODE_ALLOWANCE)
 
     failed = record.trim_failed(cycles, supply)
     # The corrector holds no valid trim after TRIM_FAIL and uses no pole estimate
     beta_estimate = 0.0 if failed else trim.beta_from_counts(count_plus, count_minus)
-    output = record.corrected_output(bits, decisions, beta_estimate)
-    one_bit = spectrum.sndr_db(2.0 * decisions - 1.0, TONE_BIN, OSR)
-    untrimmed = spectrum.sndr_db(record.corrected_output(bits, decisions, 0.0), TONE_BIN, OSR)
+    output = record.corrected_output(bits, msb, beta_estimate)
+    one_bit = spectrum.sndr_db(2.0 * msb - 1.0, TONE_BIN, OSR)
+    untrimmed = spectrum.sndr_db(record.corrected_output(bits, msb, 0.0), TONE_BIN, OSR)
     sndr = spectrum.sndr_db(output, TONE_BIN, OSR)
 
     charge = columns["charge"]
@@ -48,6 +48,13 @@ def main(folder):
     first = cycles.difference("o1p", "o1n", record.HELD_OFFSET, exit_cycle + 1, 16)
     second = cycles.difference("xp", "xn", record.HELD_OFFSET, exit_cycle + 1, 16)
 
+    # Every comparator decision resolved: no flash output moves while its strobe is low, and
+    # every trim compare agrees with the held INT1 against the taps
+    window = record.from_first_edge(columns, cycles)
+    strobe_low = decisions.strobe_low_changes(window, "strb", list(record.FLASH_OUTPUTS), supply)
+    trim_errors = decisions.trim_decision_errors(*record.trim_compares(cycles, supply))
+    print(f"strobe_low_changes = {strobe_low}")
+    print(f"trim_decision_errors = {trim_errors}", flush=True)
     print(f"n_plus = {count_plus}")
     print(f"n_minus = {count_minus}")
     print(f"trim_fail = {failed}")
@@ -60,7 +67,7 @@ def main(folder):
     print(f"sndr_one_bit_db = {one_bit:.2f}")
     print(f"sndr_untrimmed_db = {untrimmed:.2f}")
     print(f"vdda_power_mw = {power_mw:.4f}")
-    np.savetxt(Path(folder) / "output.txt", np.column_stack([output, decisions, held_x]),
+    np.savetxt(Path(folder) / "output.txt", np.column_stack([output, msb, held_x]),
                header="y v1 x_held")
     if errors or never:
         # A wrong code or an untested comparator voids the SNDR figure

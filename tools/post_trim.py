@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from analysis import capture, record, trim  # noqa: E402
+from analysis import capture, decisions, record, trim  # noqa: E402
 
 FIT_CYCLES = 64
 TRIM_LIMIT_PCT = 15
@@ -44,8 +44,8 @@ def main(folder):
     print(f"gain_cm_ok = {int(gain_db >= GAIN_FLOOR_DB and cm_error <= CM_LIMIT)}", flush=True)
 
     inputs = cycles.difference("inp", "inn", record.HELD_OFFSET, start, FIT_CYCLES)
-    decisions = cycles.logic("v1", record.DECISION_OFFSET, start, FIT_CYCLES, supply)
-    beta_fit, coefficient, offset = trim.fit_beta(held, inputs, 2.0 * decisions - 1.0, record.VREF)
+    msb = cycles.logic("v1", record.DECISION_OFFSET, start, FIT_CYCLES, supply)
+    beta_fit, coefficient, offset = trim.fit_beta(held, inputs, 2.0 * msb - 1.0, record.VREF)
     beta_estimate = trim.beta_from_counts(count_plus, count_minus)
     error = trim.error_pct(beta_estimate, beta_fit)
 
@@ -62,6 +62,13 @@ def main(folder):
     first = cycles.difference("o1p", "o1n", record.HELD_OFFSET, exit_cycle + 1, 16)
     second = cycles.difference("xp", "xn", record.HELD_OFFSET, exit_cycle + 1, 16)
 
+    # Every comparator decision resolved: no flash output moves while its strobe is low, and
+    # every trim compare agrees with the held INT1 against the taps
+    window = record.from_first_edge(columns, cycles)
+    strobe_low = decisions.strobe_low_changes(window, "strb", ["v1"], supply)
+    trim_errors = decisions.trim_decision_errors(*record.trim_compares(cycles, supply))
+    print(f"strobe_low_changes = {strobe_low}")
+    print(f"trim_decision_errors = {trim_errors}", flush=True)
     print(f"n_plus = {count_plus}")
     print(f"n_minus = {count_minus}")
     print(f"n_difference = {count_plus - count_minus}")
