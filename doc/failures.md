@@ -47,6 +47,7 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 - **XSPICE lowered the truncation tolerance.** ngspice sets trtol to 1 when A devices are present, which tripled the number of timepoints. The benches set xtrtol=7, the usual SPICE value.
 - **Decisions stepped over by the simulator.** At reltol 1e-3 with a 50 ns step limit the trim comparator decided against +78 mV on its gates and V1 changed inside φ2, which gave counts of 1 to 22 and the flips first taken for a latch fault. Both whole-circuit benches now run at a 2 ns limit, and the planned strobe gating of the latch was dropped. `make convergence` reran the tt trim bench and the first 200 cycles of the tt modulator bench at a 0.5 ns limit (doc/convergence.md).
 - **Flash thresholds followed the common mode of X.** A four-input StrongARM trips where XP meets its tap, so the thresholds moved by about twice the difference between X's common mode and the ladder midpoint, and the tt modulator bench counted 162 wrong codes at a 2 ns limit. Each flash comparator now has its own switched-capacitor front end (flash_front_end) with its StrongARM's reference pair at VSS, and the flash strobe rises about 30 ns into φ1 from an RC ramp, after the plates have settled on X. The comparators bench now gives thresholds within 3.5 mV of ideal at every corner with X's common mode on the midpoint and 50 mV above and below it, and the modulator bench counts no wrong code at any corner.
+- **X's common mode at the old flash strobe.** In the tt modulator bench X's common mode sits 12 mV above VCM through most of the cycle, the static error of the SC CMFB, but 29 mV above it at the end of the non-overlap, where the φ2 switches have just released their charge. The old strobe fired right at the start of φ1 and saw that transient, which is where the review's 32 mV came from. The delayed strobe sees -8 to +6 mV at tt, and the front end takes the common mode out of the thresholds in any case.
 - **Trapezoidal ringing on latched outputs.** In the 2 ns run of the tt modulator bench V1 moved up to one step before its strobe in 2 of 199 cycles, with the latch's set and reset both low, while the 0.5 ns run showed none. It was trapezoidal ringing on the output node after a large step, not a decision. `.options xmu=0.4` removed it in an 86-cycle rerun with the same number of timepoints. It also moved the fitted β at tt from 0.010925 to 0.010638, against 0.010672 at a 0.5 ns limit, so the damped 2 ns run is also the closer one.
 - **Co-simulation ahead of ngspice at ff_hot.** With the new strobe circuit, sequencer_cosim at ff_hot logged "time reversal in Icarus Shim VPI" six times: with a 10 ps output delay the co-simulation ran a few picoseconds ahead of the time that ngspice accepted. A 100 ps clock-to-output delay, as of standard cells, removed it in all three co-simulation benches.
 - **Strobe check counted the start.** The first check for outputs changing while their strobe is low counted the latches leaving the operating point in the first grid interval. It now starts at the first clock edge.
