@@ -74,7 +74,11 @@ def from_first_edge(columns, cycles):
 def trim_compares(cycles, supply, least=8):
     """Held INT1, taps, SGN and Q of every trim compare, for decisions.trim_decision_errors."""
     strobed = cycles.sample("strt", TRIM_STROBE_OFFSET) > 0.5 * supply
-    index = np.nonzero(strobed)[0]
+    # The plates take the taps in the phase 2 before the compare, so the compare just after an
+    # SGN change still holds the other sign's taps. The sequencer never uses it (CLEAR).
+    sign = cycles.logic("sgn", HELD_OFFSET, supply=supply)
+    settled = np.concatenate([[False], sign[1:] == sign[:-1]])
+    index = np.nonzero(strobed & settled)[0]
     if index.size < least:
         raise ValueError(f"only {index.size} trim compares in the capture")
 
