@@ -183,8 +183,9 @@ this landing.
        is dropped.
      - tools/convergence.py (make convergence), recorded in doc/convergence.md: the tt trim
        bench and the first 200 cycles of the tt modulator bench rerun at a 0.5 ns limit, with
-       counts, wrong flash codes and flash outputs changing while the strobe is low. Own rows
-       for those figures are not added yet.
+       counts, wrong flash codes and flash outputs changing while the strobe is low. Own rows at
+       max 0 in both benches at every corner: strobe_low_modulator, strobe_low_trim,
+       trim_decisions_modulator and trim_decisions_trim.
    * - L2
      - Flash thresholds move with the common mode of X against the ladder midpoint.
      - S
@@ -194,15 +195,18 @@ this landing.
      - The precharge ends about 4.9 cycles of decay short while the presets assume 1.5, which
        biases β̂ high.
      - S
-     - Not done yet: presets from the derived start error, precharge level and start error
-       printed by the trim bench.
-     - trim_error at every corner and trim_yield, both in signoff/pending
+     - Both presets are 4, from the start error of 4.9 to 5.0 cycles that the trim bench
+       prints at every corner (start_error_plus_cycles, start_error_minus_cycles) less the half
+       count that the counter's stop adds.
+     - trim_error at every corner (met), trim_yield over 30 seeds at ss_cold
    * - L4
      - loop_stability pastes a copy of the OTA into the bench, so pm_common_mode can never
        follow the drawn OTA.
      - S
-     - Not done yet: the CMFB as its own leaf cell.
-     - not covered yet
+     - The CMFB is its own leaf cell (spice/cmfb.spice), joined to the OTA core (spice/ota.spice)
+       by the integrator. loop_stability breaks the common-mode loop between the two cells, so
+       both cells are listed and follow their extraction once drawn.
+     - pm_common_mode at every corner
    * - L-minor
      - The trim post-processing stopped at a negative β fit before it printed gain_cm_ok.
      - M

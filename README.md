@@ -15,7 +15,7 @@ The OTA's finite gain makes each integrator leak by β ≈ (Cs/Cf)/A per cycle. 
 
 ## Results
 
-Figures come from one `signoff run signoff/modulator.toml` of this landing in a clean clone, made before the CI run (the same decks, corners and seeds). Every transistor figure is from the schematic with estimated wire loads, since no block is drawn yet, and the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. No figure comes from the behavioural model yet.
+Figures come from `signoff sim` runs of this landing's whole-circuit benches at each corner and of the 30-seed trim run, and block figures from the CI run of the previous landing, whose cells are unchanged but for the CMFB split (pm_common_mode 93.4° at tt in both). Every transistor figure is from the schematic with estimated wire loads, since no block is drawn yet, and the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. No figure comes from the behavioural model yet.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
@@ -24,12 +24,14 @@ Figures come from one `signoff run signoff/modulator.toml` of this landing in a 
 | Phase margin, differential, lowest of φ1 and φ2 | ≥ 60° | 68.0° (ss_cold) | schematic | met |
 | Phase margin, CMFB | ≥ 45° | 93.4° (tt) | schematic | met |
 | Bias and CMFB start-up | ≤ 10 µs | 4.20 µs (ss_cold) | schematic | met |
-| Whole circuit SNDR after its own trim, -10 dBFS, 1024 cycles, typical | ≥ 60 dB | 70.4 dB (tt) | schematic | met |
-| Whole circuit SNDR after its own trim, every corner | ≥ 60 dB | 66.3 dB (ss_hot), 67.3 to 74.7 dB elsewhere | schematic | met |
+| Whole circuit SNDR after its own trim, -10 dBFS, 1024 cycles, typical | ≥ 60 dB | 73.0 dB (tt) | schematic | met |
+| Whole circuit SNDR after its own trim, every corner | ≥ 60 dB | 66.4 dB (ff_hot), 67.1 to 73.0 dB elsewhere | schematic | met |
 | Analog supply power | ≤ 1.2 mW | 0.388 mW (tt) | schematic | met |
 | Flash codes against the held X (own row) | 0 | 0 at every corner | schematic | met |
-| Trim estimate against the fitted pole error | ≤ 15 % | 15.6 % (ss_cold), 15.1 % at tt | schematic | open |
-| Trim yield, 30 seeds at ss_cold | ≥ 0.96 | 0.933 (28 of 30) | schematic | open |
+| Trim estimate against the fitted pole error | ≤ 15 % | 5.0 % (ss_cold), 0.1 to 3.4 % elsewhere | schematic | met |
+| Trim yield, 30 seeds at ss_cold | ≥ 0.96 | 0.933 (28 of 30, two counts stopped early) | schematic | open |
+| Flash outputs changing while their strobe is low (own row) | 0 | 6 (tt), 4 (ss_cold), 5 (ff_hot) | schematic | open |
+| Trim compares against the held INT1, beyond 5 mV (own rows) | 0 | 0 at every corner, both benches | schematic | met |
 | Gain and CM yield, 30 seeds at ss_cold | ≥ 0.96 | 1 (gain 32.4 dB or more, CM within 8.7 mV) | schematic | met |
 | Comparator decision at 2 mV overdrive (own row) | ≤ 10 ns | 5.14 ns (ss_hot) | schematic | met |
 | Flash threshold error, X common mode on the ladder midpoint and ±50 mV (own row) | ≤ 10 mV | 3.54 mV (ss_cold) | schematic | met |
@@ -40,7 +42,7 @@ Figures come from one `signoff run signoff/modulator.toml` of this landing in a 
 | Model SNDR, leakage drop, model counts | | not built | model | open |
 | Sequencer slack and routing | | not built | OpenROAD | open |
 
-The whole-circuit benches run at a 2 ns time-step limit with reltol 1e-3. A convergence run (`make convergence`, doc/convergence.md) reran the tt trim bench and the first 200 cycles of the tt modulator bench at a 0.5 ns limit: the counts agree within one, and neither run has a flash code against the held X or a flash output changing while its strobe is low. The review's trim cases R3 (VCM 20 mV off the ladder midpoint) and R9 (a DC input of ±0.5 Vref) were run at tt with `make review-runs` and count within one of the nominal trim (doc/review_runs.md). In the tt modulator bench the 1-bit output reads 61.8 dB, Y without trim 68.2 dB and Y after trim 70.4 dB, with N+ = N- = 24.
+The whole-circuit benches run at a 2 ns time-step limit with reltol 1e-3. A convergence run (`make convergence`, doc/convergence.md) reran the tt trim bench and the first 200 cycles of the tt modulator bench at a 0.5 ns limit: the counts agree within one, and neither run has a flash code against the held X or a flash output changing while its strobe is low. The review's trim cases R3 (VCM 20 mV off the ladder midpoint) and R9 (a DC input of ±0.5 Vref) were run at tt with `make review-runs` and count within one of the nominal trim (doc/review_runs.md). In the tt modulator bench the 1-bit output reads 64.2 dB, Y without trim 68.2 dB and Y after trim 73.0 dB, with N+ = N- = 26. Those convergence runs were made before the counter presets moved from 1 and 2 to 4, and the figures for flash outputs changing while their strobe is low, added since, find a few cases in the full 1150-cycle runs (doc/failures.md).
 
 signoff/pending lists every open item with its reason and best figure. The failures met on the way are in doc/failures.md, and the review of the plan in doc/design_review.rst.
 
@@ -60,7 +62,7 @@ The second builds everything, runs the tests, runs the sign-off and prints the o
 
 The whole circuit has 611 MOSFETs, and the sequencer runs in Icarus through ngspice's d_cosim. A 20-cycle copy of the tt modulator bench took 32 CPU-s, about 1.6 s a cycle with start-up included, on a machine running ten other simulations. The 1150-cycle modulator bench is the longest run of CI (about 26 to 31 minutes), and the 180-cycle trim bench (about 2.5 minutes) runs 34 times. ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7. They also set xmu=0.4, which damps trapezoidal ringing on latched outputs at no cost in timepoints.
 
-The signoff run of this landing took 39.4 minutes on 8 cores, with the convergence and review runs beside it. That is within the 60-minute bound but over the 30-minute aim, which is an open item. The 34 trim runs start first, and the four modulator runs then take about 25 minutes on their own.
+The clean-clone CI run of the previous landing took 37.3 minutes on 8 cores. That is within the 60-minute bound but over the 30-minute aim, which is an open item. The 34 trim runs start first, and the four modulator runs then take about 25 minutes on their own.
 
 ## Layout of the repository
 

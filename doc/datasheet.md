@@ -21,7 +21,7 @@ The modulator converts a differential audio-band input around VCM into a 1-bit s
 
 ## Performance
 
-Figures are from the signoff run of this landing (README), on the schematic with estimated wire loads, as the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C). The whole-circuit SNDR figures come from a 1024-cycle record with a Hann window. The model bench is not built yet, so no model figure is given.
+Figures are from the runs that the README names, on the schematic with estimated wire loads, as the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C). The whole-circuit SNDR figures come from a 1024-cycle record with a Hann window. The model bench is not built yet, so no model figure is given.
 
 | Parameter | Condition | Value | Trim |
 |---|---|---|---|
@@ -30,15 +30,15 @@ Figures are from the signoff run of this landing (README), on the schematic with
 | Phase margin, differential and CMFB | lowest of φ1 and φ2 | 68.0° and 93.4° or more | not applicable |
 | Start-up of bias and CMFB | after the supply ramp | 4.2 µs or less | not applicable |
 | Analog supply power | tt, normal operation | 0.388 mW | not applicable |
-| SNDR of Y, -10 dBFS | tt | 70.4 dB | after the on-chip trim |
-| SNDR of Y, -10 dBFS | every corner | 66.3 dB or more | after the on-chip trim |
+| SNDR of Y, -10 dBFS | tt | 73.0 dB | after the on-chip trim |
+| SNDR of Y, -10 dBFS | every corner | 66.4 dB or more | after the on-chip trim |
 | SNDR of Y, -10 dBFS | tt, β̂ = 0 | 68.2 dB | before trim |
-| SNDR of V1 alone, -10 dBFS | tt | 61.8 dB | not applicable |
-| Trim estimate against the fitted pole error | every corner | 10.7 to 15.6 % high | after trim |
+| SNDR of V1 alone, -10 dBFS | tt | 64.2 dB | not applicable |
+| Trim estimate against the fitted pole error | every corner | 0.1 to 5.0 % high | after trim |
 | Flash threshold error | X common mode on the ladder midpoint and ±50 mV | 3.5 mV or less | not applicable |
 | Comparator decision time | 2 mV overdrive | 5.1 ns or less | not applicable |
 
-The trim estimate reads 11 to 16 % above the fitted pole error, because the counter presets do not yet cover the precharge start error (doc/failures.md). The corrector uses β̂ = 0 whenever TRIM_FAIL is set.
+Both counters start from a preset of 4, which stands for the precharge falling about five cycles of decay short of Vref. The corrector uses β̂ = 0 whenever TRIM_FAIL is set.
 
 ## Trim procedure for the production tester
 

@@ -52,6 +52,8 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 - **Co-simulation ahead of ngspice at ff_hot.** With the new strobe circuit, sequencer_cosim at ff_hot logged "time reversal in Icarus Shim VPI" six times: with a 10 ps output delay the co-simulation ran a few picoseconds ahead of the time that ngspice accepted. A 100 ps clock-to-output delay, as of standard cells, removed it in all three co-simulation benches.
 - **Strobe check counted the start.** The first check for outputs changing while their strobe is low counted the latches leaving the operating point in the first grid interval. It now starts at the first clock edge.
 
+- **Precharge start error.** The two forced transfers leave INT1 short of Vref by 4.7 to 5.2 cycles of decay (precharge 0.473 to 0.476 V), which the trim bench now prints, while presets of 1 and 2 stood for about 1.5, so β̂ read 11 to 16 % high. Both presets are now 4 (start error less the half count of the stop), and the trim bench reads 0.1 to 5.0 % over the corners.
+
 ## Open on the whole circuit
 
-- **Precharge start error.** The two forced transfers leave INT1 short of Vref by 4.6 to 4.9 cycles of decay (review of the first landing), while the presets (1 and 2) assume about 1.5, so β̂ reads high by about three counts' worth. The signoff run of this landing read 15.6 % at ss_cold, 15.1 % at tt, 10.7 % at ss_hot and 11.7 % at ff_hot, and 28 of 30 mismatch seeds within 15 % at ss_cold. The fix, presets of 4 derived from the start error, belongs to the next issue.
+- **Latched outputs changing while their strobe is low.** The figures added for the first 1150-cycle runs show a few cases the 200-cycle convergence windows did not contain. At tt they are decisions that the 2 ns step puts on the same capture point as the strobe edge (output and strobe both near half supply). At ss_cold a flash output rose before its strobe in 4 cycles, and at ff_hot th1 and th5 changed at the end of φ2 in 5 cycles, after the code is read and without touching V1. In the 30-seed trim run at ss_cold the trim comparator's output fell just before the sequencer sampled it in seeds 8 and 22, with the held INT1 far above the threshold (83 mV in seed 8), so one count stopped after 3 or 4 compares. The cause is not traced yet. A strobe glitch, charge from the phase switches into the latches in reset, and the solver step are the candidates, and a run of seed 8 at a finer step is the next step.
