@@ -34,6 +34,12 @@ def strobe_low_changes(columns, strobe, outputs, supply):
     return changes
 
 
+def comparator_changes(columns, flash_outputs, supply):
+    """Flash outputs that change while STRB is low plus trim latch changes while STRT is low."""
+    return (strobe_low_changes(columns, "strb", list(flash_outputs), supply)
+            + strobe_low_changes(columns, "strt", ["trimq"], supply))
+
+
 def trim_decision_errors(held, taps, sign, decision, margin=0.005):
     """Trim compares that disagree with the held INT1 against the taps by more than margin.
 

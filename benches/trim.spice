@@ -23,7 +23,7 @@ let period = 195.3125e-9
 let cycles = 180
 let step = period / 32
 let stop = cycles * period
-save v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.p1) v(xdut.strb) v(xdut.strt) v(trimcmp) v(sgn_bridge) v(xdut.t7) v(xdut.t1) v(ten_bridge) v(th0) v(th1) v(th2) v(v1) v(th4) v(th5) v(th6) v(xdut.xp) v(xdut.xn) v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) v(charge) v(trim_fail) v(np0) v(np1) v(np2) v(np3) v(np4) v(np5) v(np6) v(np7) v(np8) v(nm0) v(nm1) v(nm2) v(nm3) v(nm4) v(nm5) v(nm6) v(nm7) v(nm8)
+save v(xdut.xtrim.q_raw) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.p1) v(xdut.strb) v(xdut.strt) v(trimcmp) v(sgn_bridge) v(xdut.t7) v(xdut.t1) v(ten_bridge) v(th0) v(th1) v(th2) v(v1) v(th4) v(th5) v(th6) v(xdut.xp) v(xdut.xn) v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) v(charge) v(trim_fail) v(np0) v(np1) v(np2) v(np3) v(np4) v(np5) v(np6) v(np7) v(np8) v(nm0) v(nm1) v(nm2) v(nm3) v(nm4) v(nm5) v(nm6) v(nm7) v(nm8)
 tran $&step $&stop 0 2n
 
 * Capture on a grid of 32 points a cycle
@@ -33,6 +33,7 @@ let s1n = v(xdut.xint1.sumn)
 let p1 = v(xdut.p1)
 let strb = v(xdut.strb)
 let strt = v(xdut.strt)
+let trimq = v(xdut.xtrim.q_raw)
 let trimcmp = v(trimcmp)
 let sgn = v(sgn_bridge)
 let t7 = v(xdut.t7)
@@ -73,7 +74,7 @@ let nm7 = v(nm7)
 let nm8 = v(nm8)
 set wr_singlescale
 set wr_vecnames
-wrdata capture.txt s1p s1n p1 strb strt trimcmp sgn t7 t1 ten th0 th1 th2 v1 th4 th5 th6 xp xn o1p o1n inp inn charge trim_fail np0 np1 np2 np3 np4 np5 np6 np7 np8 nm0 nm1 nm2 nm3 nm4 nm5 nm6 nm7 nm8
+wrdata capture.txt s1p s1n p1 strb strt trimq trimcmp sgn t7 t1 ten th0 th1 th2 v1 th4 th5 th6 xp xn o1p o1n inp inn charge trim_fail np0 np1 np2 np3 np4 np5 np6 np7 np8 nm0 nm1 nm2 nm3 nm4 nm5 nm6 nm7 nm8
 rusage totaltime
 .endc
 .end

@@ -53,8 +53,13 @@ def write(path, beta=0.0125, count_plus=24, count_minus=23, trim_cycles=40, cycl
     for k in np.nonzero(n < trim_cycles)[0]:
         strt[lead + k * points + 8:lead + k * points + 15] = SUPPLY
 
+    # The raw latch turns over only while STRT is high, and SGN inverts it into the compare
+    trimq = np.zeros(total)
+    for k in np.nonzero(n < trim_cycles)[0]:
+        trimq[lead + k * points + 8:] = SUPPLY * float(compare[k] ^ sign[k])
+
     columns = {"time": time, "p1": p1, "ten": SUPPLY * per_cycle(ten), "strb": p1.copy(),
-               "strt": strt, "sgn": SUPPLY * per_cycle(sign.astype(float)),
+               "strt": strt, "trimq": trimq, "sgn": SUPPLY * per_cycle(sign.astype(float)),
                "trimcmp": SUPPLY * per_cycle(compare.astype(float)),
                "t7": np.full(total, 0.9 + 0.1875), "t1": np.full(total, 0.9 - 0.1875)}
     for k in range(7):

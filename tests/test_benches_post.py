@@ -156,6 +156,19 @@ def test_unresolved_decisions_are_counted(tmp_path):
     assert figures["trim_decision_errors"] == 1
 
 
+def test_trim_latch_turning_over_with_its_strobe_low_is_counted(tmp_path):
+    columns = synthetic_capture.write(tmp_path / "capture.txt")
+    points = capture.POINTS_PER_CYCLE
+    cycles = capture.Cycles(columns)
+    # The raw trim latch flips just before phase 1 of cycle 7 and stays flipped
+    flip = cycles.first + 7 * points - 2
+    columns["trimq"][flip:] = synthetic_capture.SUPPLY - columns["trimq"][flip:]
+    rewrite(tmp_path / "capture.txt", columns)
+    for script in ("post_modulator.py", "post_trim.py"):
+        code, figures, error = run_post(script, tmp_path)
+        assert figures["strobe_low_changes"] == 1, (script, error)
+
+
 def test_capture_without_trim_compares_fails(tmp_path):
     columns = synthetic_capture.write(tmp_path / "capture.txt")
     columns["strt"][:] = 0.0

@@ -91,3 +91,15 @@ def test_trim_decisions_refuse_garbled_records():
         decisions.trim_decision_errors(np.array([]), np.array([]), np.array([]), np.array([]))
     with pytest.raises(ValueError):
         decisions.trim_decision_errors(good[0], np.array([0.375, 0.375]), good[2], good[3])
+
+
+def test_comparator_changes_add_flash_and_trim_latches():
+    columns = clocked([])
+    columns["strt"] = columns["strb"].copy()
+    columns["trimq"] = np.zeros_like(columns["strb"])
+    low = np.nonzero(columns["strt"] < 0.5 * SUPPLY)[0]
+    columns["trimq"][low[3]:] = SUPPLY
+    assert decisions.comparator_changes(columns, ["q"], SUPPLY) == 1
+    with pytest.raises(ValueError):
+        decisions.comparator_changes({key: value for key, value in columns.items() if key != "trimq"},
+                                     ["q"], SUPPLY)

@@ -27,7 +27,7 @@ sys.path.insert(0, str(ROOT))
 from analysis import capture, decisions, record  # noqa: E402
 
 CODE_ALLOWANCE = 0.015
-FLASH_OUTPUTS = {"modulator": ["th0", "th1", "th2", "v1", "th4", "th5", "th6"], "trim": ["v1"]}
+FLASH_OUTPUTS = {"modulator": list(record.FLASH_OUTPUTS), "trim": ["v1"]}
 REPORT = ROOT / "doc" / "convergence.md"
 HEADER = """# Convergence runs
 
@@ -66,26 +66,21 @@ def figures(folder, bench, cycles, supply):
     if grid.count < cycles:
         raise ValueError(f"{folder}: capture holds {grid.count} cycles, not {cycles}")
     stop = cycles - 1
-    ten = grid.logic("ten", record.DECISION_OFFSET, 0, cycles, supply)
-    falls = np.nonzero((ten[:-1] == 1) & (ten[1:] == 0))[0]
-    if falls.size == 0:
+    exit_cycle = grid.falling_cycle("ten", record.DECISION_OFFSET, supply)
+    if exit_cycle >= cycles:
         raise ValueError(f"{folder}: the trim does not end within {cycles} cycles")
-    exit_cycle = int(falls[0]) + 1
     counts = {prefix: record.count_value(grid, prefix, supply, cycle=stop) for prefix in ("np", "nm")}
     start = exit_cycle + 2
     bits = record.thermometer(grid, start, stop - start, supply)
+    held = grid.difference("xp", "xn", record.STROBED_OFFSET, start, stop - start)
     if bench == "trim":
-        bits = bits[:, 3:4]
-        held = grid.difference("xp", "xn", record.STROBED_OFFSET, start, stop - start)
-        wrong = int(np.count_nonzero((held > CODE_ALLOWANCE) & (bits[:, 0] == 0)
-                                     | (held < -CODE_ALLOWANCE) & (bits[:, 0] == 1)))
+        wrong = int(np.count_nonzero((held > CODE_ALLOWANCE) & (bits[:, 3] == 0)
+                                     | (held < -CODE_ALLOWANCE) & (bits[:, 3] == 1)))
     else:
-        held = grid.difference("xp", "xn", record.STROBED_OFFSET, start, stop - start)
         wrong, _ = record.code_errors(bits, held, CODE_ALLOWANCE)
-    # From the first clock edge: before it the latches leave the operating point
-    end = grid.first + capture.POINTS_PER_CYCLE * cycles
-    window = {name: values[grid.first:end] for name, values in columns.items()}
-    changes = decisions.strobe_low_changes(window, "strb", FLASH_OUTPUTS[bench], supply)
+    end = capture.POINTS_PER_CYCLE * cycles
+    window = {name: values[:end] for name, values in record.from_first_edge(columns, grid).items()}
+    changes = decisions.comparator_changes(window, FLASH_OUTPUTS[bench], supply)
     return counts, wrong, changes
 
 
