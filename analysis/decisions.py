@@ -8,7 +8,8 @@ import numpy as np
 
 
 def strobe_low_changes(columns, strobe, outputs, supply):
-    """Number of grid intervals in which an output changes while the strobe stays low.
+    """Number of grid intervals after the first strobe in which an output changes while the
+    strobe stays low.
 
     columns holds the capture's columns by name, strobe names the strobe column, outputs
     the latched outputs that it clocks, supply the logic high level.
@@ -25,7 +26,9 @@ def strobe_low_changes(columns, strobe, outputs, supply):
         raise ValueError("no outputs named")
     half = 0.5 * supply
     low = columns[strobe] < half
-    quiet = low[1:] & low[:-1]
+    # A latch holds its power-up state until its first strobe, so judge it from there on
+    strobed = np.maximum.accumulate(~low)
+    quiet = low[1:] & low[:-1] & strobed[:-1]
     changes = 0
     for name in outputs:
         high = columns[name] > half

@@ -98,8 +98,17 @@ def test_comparator_changes_add_flash_and_trim_latches():
     columns["strt"] = columns["strb"].copy()
     columns["trimq"] = np.zeros_like(columns["strb"])
     low = np.nonzero(columns["strt"] < 0.5 * SUPPLY)[0]
-    columns["trimq"][low[3]:] = SUPPLY
+    columns["trimq"][low[low > 32][3]:] = SUPPLY
     assert decisions.comparator_changes(columns, ["q"], SUPPLY) == 1
     with pytest.raises(ValueError):
         decisions.comparator_changes({key: value for key, value in columns.items() if key != "trimq"},
                                      ["q"], SUPPLY)
+
+
+def test_changes_before_the_first_strobe_are_not_judged():
+    columns = clocked([])
+    columns["strb"][:64] = 0.0
+    columns["q"][:40] = SUPPLY * (np.arange(40) % 2)
+    assert decisions.strobe_low_changes(columns, "strb", ["q"], SUPPLY) == 0
+    columns["q"][100] = SUPPLY - columns["q"][100]
+    assert decisions.strobe_low_changes(columns, "strb", ["q"], SUPPLY) == 2
