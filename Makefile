@@ -1,12 +1,17 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIG := signoff/modulator.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_BUILD := build/layout
 RTL_BUILD := build/rtl
 STAMP := build/.python-packages
 
-.PHONY: all setup rtl test check signoff pending sine clean logic-bench convergence review-runs
+.PHONY: all setup rtl layout layout-png test check signoff pending sine clean logic-bench convergence review-runs
 
-all: rtl
+all: rtl layout
 
 # SET-UP
 setup: $(STAMP)
@@ -42,6 +47,19 @@ logic-bench: $(RTL_BUILD)/trim_sequencer_tb.vvp $(RTL_BUILD)/trim_sequencer_chop
 	vvp -n $(RTL_BUILD)/trim_sequencer_chop_tb.vvp > $(RTL_BUILD)/chop_tb.log || (cat $(RTL_BUILD)/chop_tb.log; exit 1)
 	vvp -n $(RTL_BUILD)/trim_sequencer_tb.vvp
 
+# LAYOUT
+# Magic reads the script from stdin once it fails, so stdin is closed and the cells must be new.
+layout:
+	@mkdir -p $(LAYOUT_BUILD)
+	rm -f $(LAYOUT_BUILD)/ota.gds $(LAYOUT_BUILD)/cmfb.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 \
+		|| (cat $(LAYOUT_BUILD)/magic.log; exit 1)
+	@test -s $(LAYOUT_BUILD)/ota.gds && test -s $(LAYOUT_BUILD)/cmfb.gds \
+		|| (cat $(LAYOUT_BUILD)/magic.log; echo "layout/ota.tcl did not write both cells"; exit 1)
+
+layout-png: layout
+	$(PYTHON_EXE) tools/plot_layout.py $(LAYOUT_BUILD)/ota.gds $(LAYOUT_BUILD)/cmfb.gds doc/ota_layout.png
+
 # TESTS
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
@@ -49,9 +67,12 @@ test: setup rtl
 
 check: test signoff pending
 
-signoff: setup rtl
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+signoff: setup rtl layout
+	@status=0; for config in $(CONFIGS); do \
+		log=build/signoff_$$(basename $$config .toml).log; \
+		signoff run $$config 2>&1 | tee $$log; \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -146,6 +146,9 @@ CWOTAINP OTAINP VSS 3f
 CWOTAINN OTAINN VSS 3f
 CWOTAOUTP OTAOUTP VSS 5f
 CWOTAOUTN OTAOUTN VSS 5f
+* The OTA and CMFB cells are drawn and extracted, but the wire that joins their CTRL pins
+* belongs to this level, which is not drawn yet.
+CWOTACTRL OTACTRL VSS 5f
 CWOUTP OUTP VSS 10f
 CWOUTN OUTN VSS 10f
 CWREFPSW REFPSW VSS 5f
@@ -266,6 +269,9 @@ CWOTAINP OTAINP VSS 3f
 CWOTAINN OTAINN VSS 3f
 CWOTAOUTP OTAOUTP VSS 5f
 CWOTAOUTN OTAOUTN VSS 5f
+* The OTA and CMFB cells are drawn and extracted, but the wire that joins their CTRL pins
+* belongs to this level, which is not drawn yet.
+CWOTACTRL OTACTRL VSS 5f
 CWOUTP OUTP VSS 10f
 CWOUTN OUTN VSS 10f
 CWREFPSW REFPSW VSS 5f

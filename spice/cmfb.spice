@@ -25,7 +25,4 @@ XMR8 RNO P2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 
 XMR9 RNO P2B OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR10 RNC P2 CTRL VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* WIRE LOAD ESTIMATE
-c_wire_ctrl CTRL VSS 5f
-
 .ends cmfb

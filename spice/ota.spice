@@ -5,13 +5,14 @@
 * the common-mode loop between the two cells.
 
 * INPUT PAIR AND TAIL
-XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; wide for weak inversion, so TAIL stays above 0.15 V at ss, 1.62 V, -40 C
-XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; 12 units of the NBIAS reference
+* Junction areas are those of the drawn fingers, drains outside and sources shared.
+XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=8.7 pd=124.64 ps=62.32 ; wide for weak inversion, so TAIL stays above 0.15 V at ss, 1.62 V, -40 C
+XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=8.7 pd=124.64 ps=62.32
+XM3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=3.48 pd=50.32 ps=25.16 ; 12 units of the NBIAS reference
 
 * LOADS
-XM4 OUTP CTRL VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 30 uA with CTRL near PBIAS, wide to stay saturated with the output at 1.15 V and 1.62 V
-XM5 OUTN CTRL VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM4 OUTP CTRL VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=6.96 pd=100.64 ps=50.32 ; 30 uA with CTRL near PBIAS, wide to stay saturated with the output at 1.15 V and 1.62 V
+XM5 OUTN CTRL VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=6.96 pd=100.64 ps=50.32
 
 * DIFFERENTIAL LOAD
 * The resistors take about 60% of the output conductance, so the gain is near 33.5 dB and stays
