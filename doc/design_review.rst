@@ -206,7 +206,9 @@ this landing.
      - The CMFB is its own leaf cell (spice/cmfb.spice), joined to the OTA core (spice/ota.spice)
        by the integrator. loop_stability breaks the common-mode loop between the two cells, so
        both cells are listed and follow their extraction once drawn.
-     - pm_common_mode at every corner
+     - pm_common_mode at every corner. Both cells are now drawn (layout/ota.tcl) and every
+       bench of the modulator simulates their extraction.
+       signoff/ota.toml holds them to DRC and LVS.
    * - L-minor
      - The trim post-processing stopped at a negative β fit before it printed gain_cm_ok.
      - M

@@ -56,6 +56,8 @@ The second builds everything, runs the tests, runs the sign-off and prints the o
 
     make check
 
+`make layout` draws the OTA core and its CMFB with Magic from layout/ota.tcl into build/layout/, and `make layout-png` renders doc/ota_layout.png from them.
+
 `make check` is what CI runs (.ci/run). It needs `signoff`, the sign-off command installed on this machine, and the tools it calls (ngspice with d_cosim, Icarus Verilog). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending, which `make check` prints.
 
 ## Simulation time
@@ -70,6 +72,7 @@ The clean-clone CI run of the previous landing took 37.3 minutes on 8 cores. Tha
 |---|---|
 | spice/ | one hand-written subcircuit per block |
 | rtl/ | trim sequencer and counters (SystemVerilog) |
+| layout/ | Magic script that draws the OTA core and its CMFB from the kit's device generators |
 | benches/ | ngspice testbenches named as the sign-off benches |
 | analysis/ | measurements (SNDR, β fit, settling, phase margin) and the ideal loop |
 | tools/ | post-processing scripts that the benches call |

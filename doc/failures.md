@@ -39,6 +39,11 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 - **Phase margin 41° at ss_cold in the unloaded φ1 loop.** The 2 µm input-chopper PMOS and the pair's gate capacitance made a pole near 60 MHz. Widening the chopper to 12 µm gave 66.9°.
 - **Loop-stability bench probes.** A hierarchical reference to a subcircuit port creates a new floating node, so the DC servo was first unconnected. `alter ... acphase` is ignored, so the N-side probes are declared `AC 0 180`.
 
+## OTA and CMFB layout
+
+- **First-metal notches at the gate bars.** The bar that joins the two gate contacts of a load unit ended 0.045 µm below the PMOS contact pads, which left 0.015 µm notches beside the gate strap (met1.2 in Magic's rules, 80 places). The bar now spans the pads of both NMOS and PMOS units.
+- **Top-plate via next to the MIM capacitor.** The third-metal pad under each top-plate via sat 0.86 µm below its capacitor, where unrelated third metal must keep 1.34 µm (capm.11). The via moved down, and the gap is now 1.54 µm.
+
 ## Whole circuit
 
 - **DAC and reset changes raced the end of φ2.** With the sequencer clocked from the CLK pin, FORCE, DOFF and RST1 changed about 0.5 ns after the rising edge, while P2 was still high. The first discharge cycle lost 0.072 V of a 0.56 V precharge, and releasing the reset added 0.077 V. The sequencer is now clocked from phase 1 (SCLK), so its outputs move only after φ2 has ended.
