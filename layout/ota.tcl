@@ -53,7 +53,7 @@ proc unit_row {cell x y half units rails gates} {
         place $cell $x $y
         rect m1 [expr {$x - 1.125}] $bar [expr {$x + 1.125}] [expr {$bar + 0.275}]
         if {[llength $unit] == 1} {
-            rect m1 [expr {$x - 1.405}] [expr {$y + $half - 0.3}] [expr {$x - 1.1}] [expr {$bar + 0.275}]
+            rect m1 [expr {$x - 1.405}] [expr {$y + $half - 0.3}] [expr {$x - 1.1}] [expr {$bar + 0.275}] ;# gate to drain
             lassign [list $unit $unit] drain source
         } else {
             lassign $unit drain gate source
@@ -97,9 +97,9 @@ set resistor [device res_high_po_0p35 l 29.69 nx 4 snake 1 guard 0]
 load ota
 
 # Input pair, common centroid in one row with a dummy at each end
-set m1 {OUTN INP TAIL}
-set m2 {OUTP INN TAIL}
-unit_row $pair 0 0 3.75 [list VSS $m1 $m2 $m2 $m1 $m1 $m2 $m2 $m1 VSS] \
+set xm1 {OUTN INP TAIL}
+set xm2 {OUTP INN TAIL}
+unit_row $pair 0 0 3.75 [list VSS $xm1 $xm2 $xm2 $xm1 $xm1 $xm2 $xm2 $xm1 VSS] \
     {TAIL -2.75 OUTN -1.0 OUTP 0.75 VSS 2.5} {INP 4.75 INN 5.65}
 tracks {TAIL -2.75 -1.5 31.2  OUTN -1.0 -1.5 34.25  OUTP 0.75 -1.5 35.25  VSS 2.5 -2.5 32.2
         INP 4.75 -4.5 31.2  INN 5.65 -4.5 31.2}
@@ -114,9 +114,9 @@ foreach x {-2.5 32.2} {foreach y {2.5 -10.5} {via 1 $x $y}}
 ring p -2.5 -13.4 32.2 6.9
 
 # Loads, interdigitated with a dummy at each end
-set m4 {OUTP CTRL VDDA}
-set m5 {OUTN CTRL VDDA}
-unit_row $load 0 12.8 3.0 [list VDDA $m4 $m5 $m5 $m4 $m4 $m5 $m5 $m4 VDDA] \
+set xm4 {OUTP CTRL VDDA}
+set xm5 {OUTN CTRL VDDA}
+unit_row $load 0 12.8 3.0 [list VDDA $xm4 $xm5 $xm5 $xm4 $xm4 $xm5 $xm5 $xm4 VDDA] \
     {VDDA -2.0 OUTN -0.5 OUTP 1.0} {CTRL 4.0}
 tracks {VDDA 10.8 -2.5 32.2  OUTN 12.3 -1.5 34.25  OUTP 13.8 -1.5 35.25  CTRL 16.8 -4.5 31.2}
 foreach x {-2.5 32.2} {via 1 $x 10.8}
