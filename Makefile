@@ -82,7 +82,7 @@ pending:
 # Reruns the whole-circuit decks of a signoff sim run at a 0.5 ns step limit and compares their
 # decisions (doc/convergence.md). The modulator check covers the first 200 cycles, trim included.
 CONVERGENCE_CORNERS ?= tt
-convergence: setup rtl
+convergence: setup rtl layout
 	@for corner in $(CONVERGENCE_CORNERS); do \
 		signoff sim $(CONFIG) trim --corner $$corner --samples 0 > build/convergence_trim_$$corner.log || exit 1; \
 		$(PYTHON) tools/convergence.py trim $$corner step || exit 1; \
@@ -93,12 +93,12 @@ convergence: setup rtl
 # REVIEW RUNS R3 AND R9
 # Trim with VCM 20 mV off the ladder midpoint and with a DC input (doc/review_runs.md)
 REVIEW_CORNER ?= tt
-review-runs: setup rtl
+review-runs: setup rtl layout
 	signoff sim $(CONFIG) trim --corner $(REVIEW_CORNER) --samples 0 > build/review_trim_$(REVIEW_CORNER).log
 	$(PYTHON) tools/review_runs.py $(REVIEW_CORNER)
 
 # DEMO
-sine: setup rtl
+sine: setup rtl layout
 	signoff sim $(CONFIG) modulator --corner tt | tee build/sine.log
 	$(PYTHON) tools/plot_spectrum.py build/signoff/modulator.sim.modulator/spec/modulator/tt doc/spectrum_tt.png
 
