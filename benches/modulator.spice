@@ -15,7 +15,10 @@ asequencer [clk_d rst_n_d trim_start_d trimcmp_d]
 
 * xmu=0.4 damps the trapezoidal ringing that at a 2 ns step moved latched outputs a step
 * before their strobe; it left the number of timepoints unchanged.
-.options xtrtol=7 klu xmu=0.4
+* rshunt=1e12 ties every node to ground through 1 TOhm. Without it a held comparator latch
+* sometimes turned over in one step between phases, with its set and reset inputs low, while
+* the switched-capacitor gates float. 1 pA moves a 150 fF gate by under 1 uV in a phase.
+.options xtrtol=7 klu xmu=0.4 rshunt=1e12
 .control
 set num_threads=1
 let period = 195.3125e-9
