@@ -10,7 +10,8 @@ row in doc/convergence.md, which this script generates.
 
 VARIANT is step (time-step limit 0.5 ns instead of 2 ns) or reltol (1e-4 instead of 1e-3).
 The reference is build/signoff/modulator.sim.BENCH/spec/BENCH/CORNER, made first with
-`signoff sim signoff/modulator.toml BENCH --corner CORNER --samples 0`.
+`signoff sim signoff/modulator.toml BENCH --corner CORNER --samples 0`, or the same folders
+of a whole `signoff run` when CONVERGENCE_RUN names it (build/signoff/modulator).
 """
 import os
 import re
@@ -128,7 +129,9 @@ def run(folder, reference, text):
 
 
 def main(bench, corner, variant, cycles=None):
-    reference = ROOT / "build" / "signoff" / f"modulator.sim.{bench}" / "spec" / bench / corner
+    # A whole signoff run can stand in for the signoff sim run of one bench
+    run_folder = os.environ.get("CONVERGENCE_RUN", f"build/signoff/modulator.sim.{bench}")
+    reference = ROOT / run_folder / "spec" / bench / corner
     deck = reference / "run.sp"
     if not (reference / "capture.txt").exists():
         raise SystemExit(f"no reference run in {reference}: run signoff sim for {bench} at {corner}")
