@@ -4,7 +4,7 @@ CONFIG := signoff/modulator.toml
 RTL_BUILD := build/rtl
 STAMP := build/.python-packages
 
-.PHONY: all setup rtl test check signoff pending sine clean logic-bench convergence review-runs
+.PHONY: all setup rtl test check signoff pending sine clean logic-bench convergence review-runs crossings
 
 all: rtl
 
@@ -75,6 +75,14 @@ REVIEW_CORNER ?= tt
 review-runs: setup rtl
 	signoff sim $(CONFIG) trim --corner $(REVIEW_CORNER) --samples 0 > build/review_trim_$(REVIEW_CORNER).log
 	$(PYTHON) tools/review_runs.py $(REVIEW_CORNER)
+
+# CROSSINGS
+# Each block's shortest bench at the corners where the specification's ranges cross, with the
+# corners defined in tools/crossings.toml, out of CI (doc/crossings.md)
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_JOBS ?= 3
+crossings: setup rtl
+	$(PYTHON) tools/crossings.py run $(CROSSINGS_OUT) $(CROSSINGS_JOBS)
 
 # DEMO
 sine: setup rtl
