@@ -22,6 +22,7 @@ REPORT = ROOT / "doc" / "crossings.md"
 BENCHES = ("comparators", "integrator_step", "startup", "sequencer_cosim", "ota_gain", "loop_stability")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+MEASURE_TAIL = re.compile(r"\s+[A-Za-z_]\w*\s*=.*$")  # targ=, trig=, at=, from= after a meas value
 
 
 # CONFIGURATION
@@ -54,7 +55,7 @@ def printed(text):
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if match:
-            values.setdefault(match.group(1), []).append(match.group(2))
+            values.setdefault(match.group(1), []).append(MEASURE_TAIL.sub("", match.group(2)))
     return values
 
 
