@@ -85,7 +85,7 @@ def test_runs_that_left_nothing_are_recorded_as_missed(tmp_path):
     benches = crossings.BENCHES
     crossings.BENCHES = ("ota_gain", "integrator_step")
     try:
-        lines, total = crossings.results(tmp_path, ["slow_cold", "fast_passives_high"], rows)
+        lines, total, commits = crossings.results(tmp_path, ["slow_cold", "fast_passives_high"], rows)
     finally:
         crossings.BENCHES = benches
     by_key = {(line[0], line[1], line[2]): line for line in lines}
@@ -94,23 +94,28 @@ def test_runs_that_left_nothing_are_recorded_as_missed(tmp_path):
     assert by_key[("slow_cold", "integrator_step", "run")][3:6] == ("exit 2", "exit 0", False)
     assert by_key[("fast_passives_high", "ota_gain", "ota_dc_gain")][3] == "not run"
     assert total == 8.0
+    assert commits == ["unknown"]
 
 
 def test_crossings_have_vddd_on_vdd_and_three_lie_off_the_corners_of_ci():
-    crossing_corners, rows = crossings.load(crossings.CONFIG)
-    ci_corners, _ = crossings.load("signoff/modulator.limits.toml")
-    settings = {corner["name"]: (corner["process"], corner["vdd"], corner["temp"], corner.get("res"))
-                for corner in crossing_corners}
-    ci_settings = {(corner["process"], corner["vdd"], corner["temp"], corner.get("res")) for corner in ci_corners}
+    crossing_corners, rows = crossings.crossings_and_rows()
+    ci_corners, _ = crossings.load(crossings.CI_CONFIG)
+    assert [corner["name"] for corner in crossing_corners] == [
+        "slow_cold", "fast_hot_low_supply", "fast_passives_high", "slow_passives_low"]
     for corner in crossing_corners:
         assert corner["params"]["vddd"] == corner["vdd"]
         assert corner["res"] == corner["cap"]
-        assert corner["name"] not in {ci["name"] for ci in ci_corners}
-    assert settings["slow_cold"] in ci_settings
-    for name in ("fast_hot_low_supply", "fast_passives_high", "slow_passives_low"):
-        assert settings[name] not in ci_settings
+    assert crossings.repeats(crossing_corners, ci_corners) == {"slow_cold": "ss_cold"}
     for bench in crossings.BENCHES:
         assert crossings.bench_rows(rows, bench)
+
+
+def test_a_crossing_differing_in_one_setting_is_no_repeat():
+    corner = {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -40, "res": "high", "cap": "high",
+              "params": {"vddd": 1.62}}
+    for key, other in (("vdd", 1.98), ("temp", 85), ("res", "low"), ("params", {"vddd": 1.98})):
+        assert crossings.repeats([dict(corner, name="crossing", **{key: other})], [corner]) == {}
+    assert crossings.repeats([dict(corner, name="crossing")], [corner]) == {"crossing": "ss_cold"}
 
 
 def test_a_configuration_that_includes_itself_fails(tmp_path):

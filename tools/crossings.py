@@ -16,6 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "tools/crossings.toml"
+CI_CONFIG = "signoff/modulator.toml"
 REPORT = ROOT / "doc" / "crossings.md"
 
 # Slowest first, so that the comparators do not start last
@@ -27,7 +28,7 @@ MEASURE_TAIL = re.compile(r"\s+[A-Za-z_]\w*\s*=.*$")  # targ=, trig=, at=, from=
 
 # CONFIGURATION
 def load(path, seen=()):
-    """The corners of one configuration file and the rows of it and of every file it includes."""
+    """The corners and rows of a configuration file and of every file it includes."""
     path = Path(path)
     if not path.is_absolute():
         path = ROOT / path
@@ -35,11 +36,35 @@ def load(path, seen=()):
         raise ValueError(f"{path} includes itself")
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
+    corners = list(table.get("corner", []))
     rows = list(table.get("spec", []))
     includes = table.get("include", [])
     for name in [includes] if isinstance(includes, str) else includes:
-        rows += load(name, seen + (path,))[1]
-    return table.get("corner", []), rows
+        more_corners, more_rows = load(name, seen + (path,))
+        corners += more_corners
+        rows += more_rows
+    return corners, rows
+
+
+def crossings_and_rows():
+    """The corners that the crossings file adds to those of CI, with every row."""
+    corners, rows = load(CONFIG)
+    ci_names = {corner["name"] for corner in load(CI_CONFIG)[0]}
+    crossings = [corner for corner in corners if corner["name"] not in ci_names]
+    if not crossings:
+        raise ValueError(f"{CONFIG} defines no crossing")
+    return crossings, rows
+
+
+def settings(corner):
+    return (corner["process"], corner["vdd"], corner.get("params", {}).get("vddd"), corner["temp"],
+            corner.get("res"), corner.get("cap"))
+
+
+def repeats(corners, ci_corners):
+    """Crossings with the very settings of a corner of CI, by crossing name."""
+    known = {settings(corner): corner["name"] for corner in ci_corners}
+    return {corner["name"]: known[settings(corner)] for corner in corners if settings(corner) in known}
 
 
 def bench_rows(rows, bench):
@@ -118,6 +143,14 @@ def judge(rows, text):
 
 
 # RUNS
+def commit():
+    """The commit that a run starts from, marked where the tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True)
+    return (head.stdout.strip() or "unknown") + (" with uncommitted changes" if changes.stdout.strip() else "")
+
+
 def run_folder(out, crossing, bench):
     return Path(out) / crossing / bench
 
@@ -136,7 +169,8 @@ def simulate(out, crossing, bench):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
-    folder.with_suffix(".json").write_text(json.dumps({"exit": process.returncode, "cpu_seconds": round(seconds, 1)}))
+    state = {"exit": process.returncode, "cpu_seconds": round(seconds, 1), "commit": commit()}
+    folder.with_suffix(".json").write_text(json.dumps(state))
     print(f"{crossing} {bench}: exit {process.returncode}, {seconds:.0f} CPU-s", flush=True)
 
 
@@ -153,6 +187,7 @@ def results(out, crossings, rows):
     """Table lines of every crossing and bench, failures included, and the CPU seconds in all."""
     lines = []
     total = 0.0
+    commits = set()
     for crossing in crossings:
         for bench in BENCHES:
             own = bench_rows(rows, bench)
@@ -165,6 +200,7 @@ def results(out, crossings, rows):
                 continue
             state = json.loads(record.read_text())
             total += state["cpu_seconds"]
+            commits.add(state.get("commit", "unknown"))
             seconds = f"{state['cpu_seconds']:.0f}"
             text = bench_output(out, crossing, bench)
             judged = judge(own, text or "")
@@ -175,27 +211,25 @@ def results(out, crossings, rows):
             # signoff sim also exits 1 on a missed row, so only an exit that no miss explains is added
             if state["exit"] != 0 and all(line[3] for line in judged):
                 lines.append((crossing, bench, "run", f"exit {state['exit']}", "exit 0", False, seconds))
-    return lines, total
+    return lines, total, sorted(commits)
 
 
 # RECORD
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return result.stdout.strip() or "unknown"
-
-
-def write_record(out, corners, lines, total):
+def write_record(corners, lines, total, commits):
     missed = [line for line in lines if not line[5]]
+    same = repeats(corners, load(CI_CONFIG)[0])
     text = [
         "# Block benches at the crossings of the ranges",
         "",
         "Generated by tools/crossings.py (make crossings); do not edit by hand.",
         "",
         "The corners of CI hold each process corner at one end of the supply and temperature ranges, "
-        "with the resistors and capacitors following the transistors. The crossings below take the "
-        "combinations that those corners leave out. Each block's shortest bench ran once at each "
+        "with the resistors and capacitors following the transistors. The crossings below pair the ends "
+        "of the ranges in the other ways that the specification allows: slow transistors cold, fast "
+        "transistors hot at the low supply, and resistors and capacitors at the opposite end from the "
+        "transistors. Each block's shortest bench ran once at each "
         f"crossing with `signoff sim {CONFIG} BENCH --corner NAME --samples 0`, on the schematics "
-        f"with estimated wire loads, from commit {commit()}. "
+        f"with estimated wire loads, by `make crossings` from commit {' and '.join(commits) or 'none'}. "
         "Each figure is the worst value that the bench printed under the name of a row, held to that "
         "row's limit. A bench that did not run, or a figure that was not printed or is not a number, "
         "counts as missed. The whole-circuit benches (modulator, trim) were not run.",
@@ -207,6 +241,9 @@ def write_record(out, corners, lines, total):
         supply = corner.get("params", {}).get("vddd", corner["vdd"])
         text.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g}, {supply:g} "
                     f"| {corner['temp']:g} | {corner.get('res', 'typical')}, {corner.get('cap', 'typical')} |")
+    for crossing, corner in same.items():
+        text += ["", f"The crossing {crossing} has the settings of the CI corner {corner}, so its runs repeat "
+                     "that corner's block benches in this record."]
     text += [
         "",
         "## Results",
@@ -219,7 +256,7 @@ def write_record(out, corners, lines, total):
     text += [
         "",
         f"The runs took {total / 60:.1f} CPU-minutes in all. "
-        + (f"{len(missed)} of {len(lines)} figures missed their rows." if missed
+        + (f"{len(missed)} of the {len(lines)} figures missed." if missed
            else f"Every one of the {len(lines)} figures met its row."),
         "",
     ]
@@ -228,18 +265,16 @@ def write_record(out, corners, lines, total):
 
 
 def record(out):
-    corners, rows = load(CONFIG)
-    if not corners:
-        raise ValueError(f"{CONFIG} defines no crossing")
-    lines, total = results(out, [corner["name"] for corner in corners], rows)
-    missed = write_record(out, corners, lines, total)
+    corners, rows = crossings_and_rows()
+    lines, total, commits = results(out, [corner["name"] for corner in corners], rows)
+    missed = write_record(corners, lines, total, commits)
     print(f"wrote {REPORT.relative_to(ROOT)}: {len(lines)} figures, {len(missed)} missed, "
           f"{total / 60:.1f} CPU-minutes")
     return missed
 
 
 def run(out, jobs):
-    corners, _ = load(CONFIG)
+    corners, _ = crossings_and_rows()
     pairs = [(corner["name"], bench) for bench in BENCHES for corner in corners]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for future in [pool.submit(simulate, out, crossing, bench) for crossing, bench in pairs]:

@@ -44,6 +44,8 @@ Figures come from `signoff sim` runs of this landing's whole-circuit benches at 
 
 The whole-circuit benches run at a 2 ns time-step limit with reltol 1e-3. A convergence run (`make convergence`, doc/convergence.md) reran the tt trim bench and the first 200 cycles of the tt modulator bench at a 0.5 ns limit: the counts agree within one, and neither run has a flash code against the held X or a flash output changing while its strobe is low. The review's trim cases R3 (VCM 20 mV off the ladder midpoint) and R9 (a DC input of ±0.5 Vref) were run at tt with `make review-runs` and count within one of the nominal trim (doc/review_runs.md). In the tt modulator bench the 1-bit output reads 64.2 dB, Y without trim 68.2 dB and Y after trim 73.0 dB, with N+ = N- = 26. Those convergence runs were made before the counter presets moved from 1 and 2 to 4, and the figures for flash outputs changing while their strobe is low, added since, find a few cases in the full 1150-cycle runs (doc/failures.md).
 
+`make crossings` runs each block's shortest bench, outside CI, at four corners where the supply, temperature and process ranges cross (tools/crossings.toml), and writes every figure, misses included, to doc/crossings.md.
+
 signoff/pending lists every open item with its reason and best figure. The failures met on the way are in doc/failures.md, and the review of the plan in doc/design_review.rst.
 
 ## Use

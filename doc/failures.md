@@ -57,3 +57,7 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 ## Open on the whole circuit
 
 - **Latched outputs changing while their strobe is low.** The figures added for the first 1150-cycle runs show a few cases the 200-cycle convergence windows did not contain. At tt they are decisions that the 2 ns step puts on the same capture point as the strobe edge (output and strobe both near half supply). At ss_cold a flash output rose before its strobe in 4 cycles, and at ff_hot th1 and th5 changed at the end of φ2 in 5 cycles, after the code is read and without touching V1. In the 30-seed trim run at ss_cold the trim comparator's output fell just before the sequencer sampled it in seeds 8 and 22, with the held INT1 far above the threshold (83 mV in seed 8), so one count stopped after 3 or 4 compares. The cause is not traced yet. A strobe glitch, charge from the phase switches into the latches in reset, and the solver step are the candidates, and a run of seed 8 at a finer step is the next step.
+
+## Open at the crossings
+
+- **Trim comparator common-mode shift at ff, 1.98 V, 85 C with high resistors and capacitors.** `make crossings` read 2.18 mV against the 2 mV row at fast_passives_high. The plus threshold moved from 373.7 to 375.5 mV with VCM 20 mV low, and the minus threshold did not move. The comparators bench finds each trip point on a ramp of 0.36 mV a cycle, at a 5 ns step limit. A scratch copy of the bench with the trim comparator alone, run with `signoff sim` at that crossing and not kept in the project, gave 1.82 mV at 5 ns, 1.82 mV at a 1 ns limit, 1.09 mV at 2 ns, and 0.0001 mV at both 0.5 ns and 0.25 ns, where all six trip points fall on the same ramp step. At ff_hot the same copy gave 1.09 mV at 5 ns, as CI does, and 0.0001 mV at 0.5 ns. The gate difference sampled at the strobe differs by less than 2 µV between the six segments. The shift is therefore an artefact of the bench's step limit, not of the circuit. Doubling the phase 1 input switches left it at 2.18 mV at 5 ns. The comparators bench and the trim comparator are unchanged, so the miss stays listed until the bench runs the trim comparator at a 0.5 ns limit or finer.
