@@ -59,9 +59,12 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 
 - **Precharge start error.** The two forced transfers leave INT1 short of Vref by 4.7 to 5.2 cycles of decay (precharge 0.473 to 0.476 V), which the trim bench now prints, while presets of 1 and 2 stood for about 1.5, so β̂ read 11 to 16 % high. Both presets are now 4 (start error less the half count of the stop), and the trim bench reads 0.1 to 5.0 % over the corners.
 
+- **Held latches turned over between two solver points.** In seed 8 of the ss_cold trim run the trim comparator's latch (q_raw) fell from 1.62 V to 0.08 V in one 0.47 ns step about 1 ns before P1 rose, with STRT low, the StrongARM outputs at VDDA and the latch's set and reset at 0 V. Nothing in the circuit drove it. The seed-8 deck cut to 29 cycles turned over at the same point at a 2 ns limit and reltol 1e-3, but not at a 0.5 ns limit or at reltol 1e-4. A held latch is bistable in the discretized equations once the step is much longer than its own C/gm, about 20 ps, and a Newton solve that starts from the wrong side stays there. The switched-capacitor gates that float between phases left the matrix badly conditioned at exactly those points. `.options rshunt=1e12` ties every node to ground through 1 TΩ, which moves a 150 fF floating gate by under 1 µV in a phase. With it, seeds 8 and 22 count 25/24 and 24/34 instead of 7/24 and 24/8, for 3 % more CPU, and the flash changes at tt (2 in 120 cycles) and ss_cold (1 in 200 cycles) are gone.
+- **Strobe-low checks missed the trim latch.** The trim figures looked at V1 and the flash outputs only, so seeds 8 and 22 showed up only as a wrong count. Both whole-circuit benches now capture q_raw and count its changes while STRT is low, from its first strobe on.
+
 ## Open on the whole circuit
 
-- **Latched outputs changing while their strobe is low.** The figures added for the first 1150-cycle runs show a few cases the 200-cycle convergence windows did not contain. At tt they are decisions that the 2 ns step puts on the same capture point as the strobe edge (output and strobe both near half supply). At ss_cold a flash output rose before its strobe in 4 cycles, and at ff_hot th1 and th5 changed at the end of φ2 in 5 cycles, after the code is read and without touching V1. In the 30-seed trim run at ss_cold the trim comparator's output fell just before the sequencer sampled it in seeds 8 and 22, with the held INT1 far above the threshold (83 mV in seed 8), so one count stopped after 3 or 4 compares. The cause is not traced yet. A strobe glitch, charge from the phase switches into the latches in reset, and the solver step are the candidates, and a run of seed 8 at a finer step is the next step.
+- **Latched outputs turning over a step before their strobe at ff_hot.** With rshunt, the first 135 cycles of the ff_hot modulator bench still show two flash latches turning over one solver step before STRB rises, with set and reset low, and the real decision then follows. The 0.5 ns limit shows none in the same window, with or without rshunt. We tried, over the same window: a 1 ns limit (1.29 times the CPU, one trim latch change before STRT), chgtol=1e-15 (1.4 times, one V1 change), Gear integration (1.6 times, more than 20 changes), itl4=100 and bypass=0 (no change). The 0.5 ns limit costs 1.6 times the CPU, which would take CI past 60 minutes. The decision itself is not changed, since the latch follows the StrongARM once the strobe rises, but the row stays open with these attempts.
 
 ## Open at the crossings
 
