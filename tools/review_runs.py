@@ -7,6 +7,9 @@ held through the trim (R9). Each case must count within one of the reference run
 alike. The results replace their rows in doc/review_runs.md, which this script generates.
 
     python3 tools/review_runs.py CORNER
+
+The reference is build/signoff/modulator.sim.trim, or a whole `signoff run` when REVIEW_RUN
+names it (build/signoff/modulator).
 """
 import os
 import re
@@ -80,7 +83,9 @@ def write_rows(rows):
 
 
 def main(corner):
-    reference = ROOT / "build" / "signoff" / "modulator.sim.trim" / "spec" / "trim" / corner
+    # A whole signoff run can stand in for the signoff sim run of the trim bench
+    run_folder = os.environ.get("REVIEW_RUN", "build/signoff/modulator.sim.trim")
+    reference = ROOT / run_folder / "spec" / "trim" / corner
     if not (reference / "capture.txt").exists():
         raise SystemExit(f"no reference run in {reference}: run signoff sim for trim at {corner}")
     text = (reference / "run.sp").read_text()
