@@ -7,8 +7,8 @@ one count of the reference run.
 
 | case | corner | N+ | N- | β̂ error % | trim_ok | agrees |
 |---|---|---|---|---|---|---|
-| R3, VCM 20 mV above the ladder midpoint | tt | 23 | 24 | 14.24 | 1 | yes |
-| R3, VCM 20 mV below the ladder midpoint | tt | 23 | 25 | 12.06 | 1 | yes |
-| R9, DC input +0.5 Vref | tt | 23 | 24 | 13.41 | 1 | yes |
-| R9, DC input -0.5 Vref | tt | 23 | 24 | 12.92 | 1 | yes |
-| reference | tt | 23 | 24 | 15.10 | 0 | - |
+| R3, VCM 20 mV above the ladder midpoint | tt | 26 | 26 | 3.02 | 1 | yes |
+| R3, VCM 20 mV below the ladder midpoint | tt | 26 | 26 | 2.21 | 1 | yes |
+| R9, DC input +0.5 Vref | tt | 26 | 26 | 1.62 | 1 | yes |
+| R9, DC input -0.5 Vref | tt | 26 | 26 | 1.22 | 1 | yes |
+| reference | tt | 26 | 26 | 2.72 | 1 | - |
