@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import numpy as np
 
-from analysis import loop
+from analysis import capture, loop
 
 VREF = 0.5
 THRESHOLDS = (np.arange(7) - 3) * VREF / 4
@@ -13,6 +15,16 @@ STROBED_OFFSET = -1       # end of the previous phase 2, X held for the strobe
 TRIM_STROBE_OFFSET = 12   # late in phase 1, where the trim strobe is high at every corner
 
 FLASH_OUTPUTS = ("th0", "th1", "th2", "v1", "th4", "th5", "th6")
+LATCHES = "latches.txt"
+
+
+def latches(folder, until=None):
+    """Strobes and latched outputs on the solver's own points, up to a time if given."""
+    columns = capture.read(Path(folder) / LATCHES)
+    if until is not None:
+        keep = columns["time"] <= until
+        columns = {name: values[keep] for name, values in columns.items()}
+    return columns
 
 
 def count_value(cycles, prefix, supply, cycle=None):
@@ -64,11 +76,6 @@ def corrected_output(bits, decisions, beta_estimate):
     v1 = 2.0 * decisions - 1.0
     v3 = loop.thermometer_to_level(bits)
     return loop.correct(v1, v3, beta_estimate)
-
-
-def from_first_edge(columns, cycles):
-    """The capture from the first clock edge on, where every latch has left its operating point."""
-    return {name: values[cycles.first:] for name, values in columns.items()}
 
 
 def trim_compares(cycles, supply, least=8):

@@ -29,6 +29,15 @@ let stop = cycles * period
 save v(xdut.xtrim.q_raw) v(xdut.p1) v(xdut.strb) v(xdut.strt) v(trimcmp) v(sgn_bridge) v(xdut.t7) v(xdut.t1) v(ten_bridge) v(th0) v(th1) v(th2) v(v1) v(th4) v(th5) v(th6) v(xdut.xp) v(xdut.xn) v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) v(charge) v(trim_fail) v(np0) v(np1) v(np2) v(np3) v(np4) v(np5) v(np6) v(np7) v(np8) v(nm0) v(nm1) v(nm2) v(nm3) v(nm4) v(nm5) v(nm6) v(nm7) v(nm8)
 tran $&step $&stop 0 2n
 
+* Strobes and latches on the solver's own points, where a decision and its strobe edge never
+* share an interpolated point
+let strb = v(xdut.strb)
+let strt = v(xdut.strt)
+let trimq = v(xdut.xtrim.q_raw)
+set wr_singlescale
+set wr_vecnames
+wrdata latches.txt strb strt trimq th0 th1 th2 v1 th4 th5 th6
+
 * Capture on a grid of 32 points a cycle
 linearize
 let p1 = v(xdut.p1)

@@ -1,4 +1,6 @@
 """Captures of the ideal loop in the layout that the whole-circuit benches write."""
+from pathlib import Path
+
 import numpy as np
 
 from analysis import capture, loop
@@ -83,4 +85,13 @@ def write(path, beta=0.0125, count_plus=24, count_minus=23, trim_cycles=40, cycl
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.9e")
+    write_latches(path, columns)
     return columns
+
+
+def write_latches(path, columns):
+    """The latches file beside a capture, on the capture's own points."""
+    names = ["time", "strb", "strt", "trimq", "th0", "th1", "th2", "v1", "th4", "th5", "th6"]
+    with open(Path(path).parent / "latches.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.9e")

@@ -84,6 +84,14 @@ def test_missing_capture_fails(tmp_path):
     assert code != 0 and "beta_error_pct" not in figures
 
 
+def test_missing_latches_fail(tmp_path):
+    synthetic_capture.write(tmp_path / "capture.txt")
+    (tmp_path / "latches.txt").unlink()
+    for script in ("post_modulator.py", "post_trim.py"):
+        code, figures, _ = run_post(script, tmp_path)
+        assert code != 0 and "strobe_low_changes" not in figures
+
+
 def test_garbled_capture_fails(tmp_path):
     synthetic_capture.write(tmp_path / "capture.txt")
     text = (tmp_path / "capture.txt").read_text().splitlines()
@@ -128,6 +136,7 @@ def rewrite(path, columns):
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.9e")
+    synthetic_capture.write_latches(path, columns)
 
 
 def test_resolved_decisions_read_zero(tmp_path):

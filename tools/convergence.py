@@ -80,8 +80,8 @@ def figures(folder, bench, cycles, supply):
                                      | (held < -CODE_ALLOWANCE) & (bits[:, 3] == 1)))
     else:
         wrong, _ = record.code_errors(bits, held, CODE_ALLOWANCE)
-    end = capture.POINTS_PER_CYCLE * cycles
-    window = {name: values[:end] for name, values in record.from_first_edge(columns, grid).items()}
+    end = grid.first + capture.POINTS_PER_CYCLE * cycles - 1
+    window = record.latches(folder, until=columns["time"][min(end, len(columns["time"]) - 1)])
     changes = decisions.comparator_changes(window, FLASH_OUTPUTS[bench], supply)
     return counts, wrong, changes
 

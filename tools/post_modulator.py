@@ -50,8 +50,7 @@ def main(folder):
 
     # Every comparator decision resolved: no flash or trim latch moves while its strobe is low, and
     # every trim compare agrees with the held INT1 against the taps
-    window = record.from_first_edge(columns, cycles)
-    strobe_low = decisions.comparator_changes(window, record.FLASH_OUTPUTS, supply)
+    strobe_low = decisions.comparator_changes(record.latches(folder), record.FLASH_OUTPUTS, supply)
     trim_errors = decisions.trim_decision_errors(*record.trim_compares(cycles, supply))
     print(f"strobe_low_changes = {strobe_low}")
     print(f"trim_decision_errors = {trim_errors}", flush=True)

@@ -64,8 +64,7 @@ def main(folder):
 
     # Every comparator decision resolved: no V1 or trim latch change while its strobe is low, and
     # every trim compare agrees with the held INT1 against the taps
-    window = record.from_first_edge(columns, cycles)
-    strobe_low = decisions.comparator_changes(window, ["v1"], supply)
+    strobe_low = decisions.comparator_changes(record.latches(folder), ["v1"], supply)
     trim_errors = decisions.trim_decision_errors(*record.trim_compares(cycles, supply))
     print(f"strobe_low_changes = {strobe_low}")
     print(f"trim_decision_errors = {trim_errors}", flush=True)
