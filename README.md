@@ -15,24 +15,28 @@ The OTA's finite gain makes each integrator leak by β ≈ (Cs/Cf)/A per cycle. 
 
 ## Results
 
-Figures come from `signoff sim` runs of this landing's whole-circuit benches at each corner and of the 30-seed trim run, and block figures from the CI run of the previous landing, whose cells are unchanged but for the CMFB split (pm_common_mode 93.4° at tt in both). Every transistor figure is from the schematic with estimated wire loads, since no block is drawn yet, and the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. No figure comes from the behavioural model yet.
+Figures come from a whole `signoff run` of both configurations on this landing's sources (commit ec9e667). The strobe checks were then moved to the solver's own points, and the modulator and trim benches were rerun with `signoff sim` at the four corners for those two rows, with every other figure of those benches unchanged. The OTA core and its CMFB are drawn and every bench simulates their Magic extraction. Every other block is the schematic with estimated wire loads, so signoff labels the rows "met on the schematic". The worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. No figure comes from the behavioural model yet.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
-| OTA DC gain | ≥ 26 dB | 33.13 dB (ss_hot) | schematic | met |
-| Integrator settling to 0.1 % | ≤ 80 ns | 42.5 ns (ss_hot) | schematic | met |
-| Phase margin, differential, lowest of φ1 and φ2 | ≥ 60° | 68.0° (ss_cold) | schematic | met |
-| Phase margin, CMFB | ≥ 45° | 93.4° (tt) | schematic | met |
-| Bias and CMFB start-up | ≤ 10 µs | 4.20 µs (ss_cold) | schematic | met |
-| Whole circuit SNDR after its own trim, -10 dBFS, 1024 cycles, typical | ≥ 60 dB | 73.0 dB (tt) | schematic | met |
-| Whole circuit SNDR after its own trim, every corner | ≥ 60 dB | 66.4 dB (ff_hot), 67.1 to 73.0 dB elsewhere | schematic | met |
-| Analog supply power | ≤ 1.2 mW | 0.388 mW (tt) | schematic | met |
-| Flash codes against the held X (own row) | 0 | 0 at every corner | schematic | met |
-| Trim estimate against the fitted pole error | ≤ 15 % | 5.0 % (ss_cold), 0.1 to 3.4 % elsewhere | schematic | met |
-| Trim yield, 30 seeds at ss_cold | ≥ 0.96 | 0.933 (28 of 30, two counts stopped early) | schematic | open |
-| Flash outputs changing while their strobe is low (own row) | 0 | 6 (tt), 4 (ss_cold), 5 (ff_hot) | schematic | open |
-| Trim compares against the held INT1, beyond 5 mV (own rows) | 0 | 0 at every corner, both benches | schematic | met |
-| Gain and CM yield, 30 seeds at ss_cold | ≥ 0.96 | 1 (gain 32.4 dB or more, CM within 8.7 mV) | schematic | met |
+| OTA DC gain, the OTA's own configuration (signoff/ota.toml) | ≥ 26 dB | 32.54 dB (ss_hot) | extracted OTA and CMFB | met |
+| OTA DC gain in the modulator's ota_gain bench | ≥ 26 dB | 32.85 dB (ss_hot) | extracted OTA and CMFB | met |
+| OTA and CMFB layout: DRC (KLayout deck and Magic), LVS | 0 errors, match | 0, match | layout | met |
+| Planted layout fault (one load drain left open) | lvs fails | caught | layout | met |
+| Integrator settling to 0.1 % | ≤ 80 ns | 46.9 ns (ss_cold) | extracted OTA and CMFB | met |
+| Phase margin, differential, lowest of φ1 and φ2 | ≥ 60° | 70.1° (ss_cold) | extracted OTA and CMFB | met |
+| Phase margin, CMFB | ≥ 45° | 94.3° (tt) | extracted OTA and CMFB | met |
+| Bias and CMFB start-up | ≤ 10 µs | 4.20 µs (ss_cold) | schematic bias, extracted OTA | met |
+| Whole circuit SNDR after its own trim, -10 dBFS, 1024 cycles, typical | ≥ 60 dB | 67.4 dB (tt) | extracted OTA, schematic elsewhere | met |
+| Whole circuit SNDR after its own trim, every corner | ≥ 60 dB | 67.4 dB (tt), 69.6 to 71.3 dB elsewhere | extracted OTA, schematic elsewhere | met |
+| Analog supply power | ≤ 1.2 mW | 0.380 mW (tt) | extracted OTA, schematic elsewhere | met |
+| Flash codes against the held X (own row) | 0 | 0 at every corner | extracted OTA, schematic elsewhere | met |
+| Trim estimate against the fitted pole error | ≤ 15 % | 5.2 % (ss_hot), 2.7 to 4.8 % elsewhere | extracted OTA, schematic elsewhere | met |
+| Trim yield, 30 seeds at ss_cold | ≥ 0.96 | 1 (30 of 30, β̂ within 0.3 to 4.3 %) | extracted OTA, schematic elsewhere | met |
+| Gain and CM yield, 30 seeds at ss_cold | ≥ 0.96 | 1 (gain 32.0 dB or more, CM within 22.2 mV) | extracted OTA, schematic elsewhere | met |
+| Flash outputs and trim latch changing while their strobe is low, modulator (own row) | 0 | 31 (ff_hot), 2 to 4 elsewhere | extracted OTA, schematic elsewhere | open |
+| V1 and trim latch changing while their strobe is low, trim bench (own row) | 0 | 0 at every corner | extracted OTA, schematic elsewhere | met |
+| Trim compares against the held INT1, beyond 5 mV (own rows) | 0 | 0 at every corner, both benches | extracted OTA, schematic elsewhere | met |
 | Comparator decision at 2 mV overdrive (own row) | ≤ 10 ns | 5.14 ns (ss_hot) | schematic | met |
 | Flash threshold error, X common mode on the ladder midpoint and ±50 mV (own row) | ≤ 10 mV | 3.54 mV (ss_cold) | schematic | met |
 | Trim comparator shift with VCM ±20 mV (own row) | ≤ 2 mV | 1.09 mV (ff_hot) | schematic | met |
@@ -42,9 +46,11 @@ Figures come from `signoff sim` runs of this landing's whole-circuit benches at 
 | Model SNDR, leakage drop, model counts | | not built | model | open |
 | Sequencer slack and routing | | not built | OpenROAD | open |
 
-The whole-circuit benches run at a 2 ns time-step limit with reltol 1e-3. A convergence run (`make convergence`, doc/convergence.md) reran the tt trim bench and the first 200 cycles of the tt modulator bench at a 0.5 ns limit: the counts agree within one, and neither run has a flash code against the held X or a flash output changing while its strobe is low. The review's trim cases R3 (VCM 20 mV off the ladder midpoint) and R9 (a DC input of ±0.5 Vref) were run at tt with `make review-runs` and count within one of the nominal trim (doc/review_runs.md). In the tt modulator bench the 1-bit output reads 64.2 dB, Y without trim 68.2 dB and Y after trim 73.0 dB, with N+ = N- = 26. Those convergence runs were made before the counter presets moved from 1 and 2 to 4, and the figures for flash outputs changing while their strobe is low, added since, find a few cases in the full 1150-cycle runs (doc/failures.md).
+In the tt modulator bench the 1-bit output reads 65.3 dB, Y without trim 64.0 dB and Y after trim 67.4 dB, with N+ = N- = 26. The 1024-cycle record keeps few in-band bins, so these SNDR figures move by a few dB from one run to the next (73.0 dB at tt in the previous landing's run on the schematic OTA).
 
-`make crossings` runs each block's shortest bench, outside CI, at four corners where the supply, temperature and process ranges cross (tools/crossings.toml), and writes every figure, misses included, to doc/crossings.md.
+The whole-circuit benches run at a 2 ns time-step limit with reltol 1e-3, xmu 0.4 and rshunt 1 TΩ. `make convergence` (doc/convergence.md) reran the trim bench and the first 200 cycles of the modulator bench at a 0.5 ns limit at tt, ss_cold and ff_hot, from the whole sign-off run above. At tt and ss_cold the counts agree within one. At ff_hot they differ by up to three counts (N- 28 and 29 against 26), which stays open. The review's trim cases R3 (VCM 20 mV off the ladder midpoint) and R9 (a DC input of ±0.5 Vref) count exactly as the nominal trim at tt (doc/review_runs.md).
+
+`make crossings` runs each block's shortest bench, outside CI, at four corners where the supply, temperature and process ranges cross (tools/crossings.toml), and writes every figure, misses included, to doc/crossings.md. It was run on the schematic OTA, before the layout: 35 of 36 figures met, and the trim comparator's common-mode shift read 2.18 mV against 2 mV with ff devices and high passives at 1.98 V, 85 C.
 
 signoff/pending lists every open item with its reason and best figure. The failures met on the way are in doc/failures.md, and the review of the plan in doc/design_review.rst.
 
@@ -64,9 +70,9 @@ The second builds everything, runs the tests, runs the sign-off and prints the o
 
 ## Simulation time
 
-The whole circuit has 611 MOSFETs, and the sequencer runs in Icarus through ngspice's d_cosim. A 20-cycle copy of the tt modulator bench took 32 CPU-s, about 1.6 s a cycle with start-up included, on a machine running ten other simulations. The 1150-cycle modulator bench is the longest run of CI (about 26 to 31 minutes), and the 180-cycle trim bench (about 2.5 minutes) runs 34 times. ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7. They also set xmu=0.4, which damps trapezoidal ringing on latched outputs at no cost in timepoints.
+The whole circuit has 611 MOSFETs, and the sequencer runs in Icarus through ngspice's d_cosim. A 20-cycle copy of the tt modulator bench took 32 CPU-s, about 1.6 s a cycle with start-up included. The 1150-cycle modulator bench is the longest run of CI, and the 180-cycle trim bench runs 34 times. ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7. They also set xmu=0.4, which damps trapezoidal ringing on latched outputs, and rshunt=1e12, which stopped held latches turning over between phases at no extra CPU time in the runs we compared. Some still turn over a step before their strobe (doc/failures.md).
 
-The clean-clone CI run of the previous landing took 37.3 minutes on 8 cores. That is within the 60-minute bound but over the 30-minute aim, which is an open item. The 34 trim runs start first, and the four modulator runs then take about 25 minutes on their own.
+The whole sign-off run of both configurations above took 52.8 minutes on 8 cores while other simulations shared the machine, and the clean-clone CI run of the previous landing took 37.3 minutes. That is within the 60-minute bound but over the 30-minute aim, which is an open item. The 34 trim runs start first, and the four modulator runs then take most of the time on their own.
 
 ## Layout of the repository
 

@@ -12,9 +12,9 @@ both runs.
 |---|---|---|---|---|---|---|---|---|---|
 | modulator | ss_cold | 199 | 0.5 ns limit | 27 | 27 | 0 | 0 | 522 | NO |
 | modulator | ss_cold | 199 | bench setting, 2 ns limit | 26 | 26 | 0 | 1 | not timed | NO |
-| trim | ff_hot | 179 | 0.5 ns limit | 26 | 26 | 0 | 0 | 342 | NO |
+| trim | ff_hot | 179 | 0.5 ns limit | 26 | 26 | 0 | 0 | 322 | NO |
 | trim | ff_hot | 179 | bench setting, 2 ns limit | 27 | 28 | 0 | 0 | not timed | NO |
-| trim | ss_cold | 179 | 0.5 ns limit | 27 | 26 | 0 | 0 | 346 | yes |
+| trim | ss_cold | 179 | 0.5 ns limit | 27 | 26 | 0 | 0 | 304 | yes |
 | trim | ss_cold | 179 | bench setting, 2 ns limit | 26 | 26 | 0 | 0 | not timed | yes |
-| trim | tt | 179 | 0.5 ns limit | 26 | 26 | 0 | 0 | 355 | yes |
+| trim | tt | 179 | 0.5 ns limit | 26 | 26 | 0 | 0 | 323 | yes |
 | trim | tt | 179 | bench setting, 2 ns limit | 26 | 26 | 0 | 0 | not timed | yes |

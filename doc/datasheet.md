@@ -21,20 +21,21 @@ The modulator converts a differential audio-band input around VCM into a 1-bit s
 
 ## Performance
 
-Figures are from the runs that the README names, on the schematic with estimated wire loads, as the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C). The whole-circuit SNDR figures come from a 1024-cycle record with a Hann window. The model bench is not built yet, so no model figure is given.
+Figures are from the runs that the README names, as the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C). The OTA core and its CMFB are simulated from their extracted layout, and every other block from its schematic with estimated wire loads. The whole-circuit SNDR figures come from a 1024-cycle record with a Hann window. The model bench is not built yet, so no model figure is given.
 
 | Parameter | Condition | Value | Trim |
 |---|---|---|---|
-| OTA DC gain | every corner | 33.1 to 33.7 dB | not applicable |
-| Integrator settling to 0.1 % | 0.5 V differential step | 42.5 ns or less | not applicable |
-| Phase margin, differential and CMFB | lowest of φ1 and φ2 | 68.0° and 93.4° or more | not applicable |
+| OTA DC gain | every corner, extracted | 32.5 to 33.0 dB | not applicable |
+| Integrator settling to 0.1 % | 0.5 V differential step | 46.9 ns or less | not applicable |
+| Phase margin, differential and CMFB | lowest of φ1 and φ2 | 70.1° and 94.3° or more | not applicable |
 | Start-up of bias and CMFB | after the supply ramp | 4.2 µs or less | not applicable |
-| Analog supply power | tt, normal operation | 0.388 mW | not applicable |
-| SNDR of Y, -10 dBFS | tt | 73.0 dB | after the on-chip trim |
-| SNDR of Y, -10 dBFS | every corner | 66.4 dB or more | after the on-chip trim |
-| SNDR of Y, -10 dBFS | tt, β̂ = 0 | 68.2 dB | before trim |
-| SNDR of V1 alone, -10 dBFS | tt | 64.2 dB | not applicable |
-| Trim estimate against the fitted pole error | every corner | 0.1 to 5.0 % high | after trim |
+| Analog supply power | tt, normal operation | 0.380 mW | not applicable |
+| SNDR of Y, -10 dBFS | tt | 67.4 dB | after the on-chip trim |
+| SNDR of Y, -10 dBFS | every corner | 67.4 dB or more | after the on-chip trim |
+| SNDR of Y, -10 dBFS | tt, β̂ = 0 | 64.0 dB | before trim |
+| SNDR of V1 alone, -10 dBFS | tt | 65.3 dB | not applicable |
+| Trim estimate against the fitted pole error | every corner | 2.7 to 5.2 % high | after trim |
+| Trim estimate, 30 mismatch seeds | ss, 1.62 V, -40 C | within 0.3 to 4.3 % | after trim |
 | Flash threshold error | X common mode on the ladder midpoint and ±50 mV | 3.5 mV or less | not applicable |
 | Comparator decision time | 2 mV overdrive | 5.1 ns or less | not applicable |
 
@@ -49,3 +50,9 @@ Both counters start from a preset of 4, which stands for the precharge falling a
 5. Store both counts. The corrector computes β̂ = 1 - 0.75^(2/(N_PLUS + N_MINUS)) and applies it to both integrators.
 
 Outputs are valid 16 cycles after TRIM_DONE. A part without a valid trim is corrected with β̂ = 0.
+
+## Layout
+
+The OTA core (1723 µm²) and its switched-capacitor CMFB (2384 µm²) are drawn by layout/ota.tcl from the PDK's device generators. The input pair is common-centroid (ABBAABBA) with a dummy at each end, the PMOS loads are interdigitated in the same pattern, and the four CMFB capacitors are placed side by side. Each transistor group has its own guard ring. Both cells pass DRC (KLayout deck and Magic) and LVS.
+
+![OTA core (left) and CMFB (right)](ota_layout.png)

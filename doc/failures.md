@@ -59,12 +59,14 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 
 - **Precharge start error.** The two forced transfers leave INT1 short of Vref by 4.7 to 5.2 cycles of decay (precharge 0.473 to 0.476 V), which the trim bench now prints, while presets of 1 and 2 stood for about 1.5, so β̂ read 11 to 16 % high. Both presets are now 4 (start error less the half count of the stop), and the trim bench reads 0.1 to 5.0 % over the corners.
 
-- **Held latches turned over between two solver points.** In seed 8 of the ss_cold trim run the trim comparator's latch (q_raw) fell from 1.62 V to 0.08 V in one 0.47 ns step about 1 ns before P1 rose, with STRT low, the StrongARM outputs at VDDA and the latch's set and reset at 0 V. Nothing in the circuit drove it. The seed-8 deck cut to 29 cycles turned over at the same point at a 2 ns limit and reltol 1e-3, but not at a 0.5 ns limit or at reltol 1e-4. A held latch is bistable in the discretized equations once the step is much longer than its own C/gm, about 20 ps, and a Newton solve that starts from the wrong side stays there. The switched-capacitor gates that float between phases left the matrix badly conditioned at exactly those points. `.options rshunt=1e12` ties every node to ground through 1 TΩ, which moves a 150 fF floating gate by under 1 µV in a phase. With it, seeds 8 and 22 count 25/24 and 24/34 instead of 7/24 and 24/8, for 3 % more CPU, and the flash changes at tt (2 in 120 cycles) and ss_cold (1 in 200 cycles) are gone.
+- **Held latches turned over between two solver points.** In seed 8 of the ss_cold trim run the trim comparator's latch (q_raw) fell from 1.62 V to 0.08 V in one 0.47 ns step about 1 ns before P1 rose, with STRT low, the StrongARM outputs at VDDA and the latch's set and reset at 0 V. Nothing in the circuit drove it. The seed-8 deck cut to 29 cycles turned over at the same point at a 2 ns limit and reltol 1e-3, but not at a 0.5 ns limit or at reltol 1e-4. A held latch is bistable in the discretized equations once the step is much longer than its own C/gm, about 20 ps, and a Newton solve that starts on the wrong side stays there. The switched-capacitor gates that float between phases left the matrix badly conditioned at those points. `.options rshunt=1e12` ties every node to ground through 1 TΩ, which moves a 150 fF floating gate by under 1 µV in a phase. With it, seeds 8 and 22 count 25/24 and 24/34 instead of 7/24 and 24/8 at the same CPU time (150 to 161 s against 145 to 165 s), the two flash changes in the first 120 tt cycles and the one in the first 200 ss_cold cycles are gone, and the whole 30-seed run meets trim_yield (30 of 30).
 - **Strobe-low checks missed the trim latch.** The trim figures looked at V1 and the flash outputs only, so seeds 8 and 22 showed up only as a wrong count. Both whole-circuit benches now capture q_raw and count its changes while STRT is low, from its first strobe on.
+- **Strobe-low check on interpolated points.** Most changes that the grid check found in the tt and ss_cold modulator runs were decisions taken in the same 2 ns solver step as the strobe edge. On the 6.1 ns capture grid, interpolation put the output's crossing and the strobe's crossing at the same instant, and rounding decided the order. The benches now also write the strobes and latches on the solver's own points (latches.txt), and the check is made there. That removed those cases, and it also found the turn-overs one or two solver steps before a strobe that the grid had hidden inside its interval (4 at tt, 2 at ss_cold, 2 at ss_hot and 31 at ff_hot over 1150 cycles).
 
 ## Open on the whole circuit
 
-- **Latched outputs turning over a step before their strobe at ff_hot.** With rshunt, the first 135 cycles of the ff_hot modulator bench still show two flash latches turning over one solver step before STRB rises, with set and reset low, and the real decision then follows. The 0.5 ns limit shows none in the same window, with or without rshunt. We tried, over the same window: a 1 ns limit (1.29 times the CPU, one trim latch change before STRT), chgtol=1e-15 (1.4 times, one V1 change), Gear integration (1.6 times, more than 20 changes), itl4=100 and bypass=0 (no change). The 0.5 ns limit costs 1.6 times the CPU, which would take CI past 60 minutes. The decision itself is not changed, since the latch follows the StrongARM once the strobe rises, but the row stays open with these attempts.
+- **Latched outputs turning over a step before their strobe.** With rshunt, the first 135 cycles of the ff_hot modulator bench (schematic OTA) still showed two flash latches turning over one solver step before STRB rose, with set and reset low, after which the real decision followed. The 0.5 ns limit showed none in the same window, with or without rshunt. We tried, over the same window: a 1 ns limit (1.29 times the CPU, one trim latch change before STRT), chgtol=1e-15 (1.4 times, one V1 change), Gear integration (1.6 times, more than 20 changes), itl4=100 and bypass=0 (no change). The 0.5 ns limit costs 1.6 times the CPU, which would take CI past 60 minutes.
+- **Trim counts at ff_hot depend on the step.** At ff_hot the trim bench counts N+ 27, N- 28 at the 2 ns limit, 27 and 25 at 1 ns and 26 and 26 at 0.5 ns, and the first 200 modulator cycles count N- 29 against 26 at 0.5 ns. Near the stop INT1 moves about 4 mV a cycle, so a trim decision a few millivolts off moves a count, and at ff_hot the 2 ns step crosses the STRT edge and the regeneration in one step. tt and ss_cold agree within one count. trim_error stays within its row (4.8 % at ff_hot), but the convergence check does not pass there.
 
 ## Open at the crossings
 
