@@ -5,7 +5,6 @@
     python3 tools/crossings.py record OUT        write doc/crossings.md again from the runs in OUT
 """
 import json
-import math
 import os
 import re
 import subprocess
@@ -22,8 +21,6 @@ REPORT = ROOT / "doc" / "crossings.md"
 # Slowest first, so that the comparators do not start last
 BENCHES = ("comparators", "integrator_step", "startup", "sequencer_cosim", "ota_gain", "loop_stability")
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-MEASURE_TAIL = re.compile(r"\s+[A-Za-z_]\w*\s*=.*$")  # targ=, trig=, at=, from= after a meas value
 
 
 # CONFIGURATION
@@ -73,73 +70,23 @@ def bench_rows(rows, bench):
             if row["figure"].split(".", 1)[0] == bench and ("min" in row or "max" in row)]
 
 
-# FIGURES
-def printed(text):
-    """Every value printed as `name = value`, by name, in the order printed."""
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            values.setdefault(match.group(1), []).append(MEASURE_TAIL.sub("", match.group(2)))
-    return values
+# VERDICTS
+# signoff sim prints its own verdict for every row, for example
+# "row settling_time, met on the schematic: 42.48 ns (at most 80) at slow_cold"
+VERDICT_LINE = re.compile(r"^row (\w+), (met|missed)\b[^:]*: (.+?) \((at (?:most|least) [^)]*)\) at (\w+)")
 
 
-def number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"garbled value {text!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"garbled value {text!r}")
-    return value
+def verdicts(text, names, crossing):
+    """signoff sim's verdict on each named row at the crossing: name, value, limit, met.
 
-
-def worst(values, row):
-    """The value nearest to failing the row, or furthest past its limit."""
-    if not values:
-        raise ValueError(f"no value for {row['figure']}")
-    low, high = row.get("min"), row.get("max")
-    if low is not None and high is not None:
-        return min(values, key=lambda value: min(value - low, high - value))
-    if low is not None:
-        return min(values)
-    if high is not None:
-        return max(values)
-    raise ValueError(f"row {row['name']} has no limit")
-
-
-def meets(value, row):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}{unit}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}{unit}")
-    return " and ".join(parts)
-
-
-def judge(rows, text):
-    """One line per row: name, value as written, limit, and whether it was met.
-
-    A figure that was not printed, or printed as something other than a finite number, counts
-    as missed.
+    A row that signoff did not report at this crossing counts as missed.
     """
-    found = printed(text)
-    lines = []
-    for row in rows:
-        name = row["figure"].split(".", 1)[1]
-        try:
-            value = worst([number(item) for item in found.get(name, [])], row)
-        except ValueError as error:
-            text_value = "not printed" if name not in found else str(error)
-            lines.append((row["name"], text_value, limit_text(row), False))
-            continue
-        lines.append((row["name"], f"{value:.4g}", limit_text(row), meets(value, row)))
-    return lines
+    found = {}
+    for line in text.splitlines():
+        match = VERDICT_LINE.match(line.strip())
+        if match and match.group(5) == crossing:
+            found[match.group(1)] = (match.group(3), match.group(4), match.group(2) == "met")
+    return [(name, *found.get(name, ("not reported", "", False))) for name in names]
 
 
 # RUNS
@@ -174,15 +121,6 @@ def simulate(out, crossing, bench):
     print(f"{crossing} {bench}: exit {process.returncode}, {seconds:.0f} CPU-s", flush=True)
 
 
-def bench_output(out, crossing, bench):
-    """What the bench's deck and post script printed, or None where the run left no log."""
-    folder = run_folder(out, crossing, bench) / "spec" / bench / crossing
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
-    if not logs:
-        return None
-    return "\n".join(path.read_text(errors="replace") for path in logs)
-
-
 def results(out, crossings, rows):
     """Table lines of every crossing and bench, failures included, and the CPU seconds in all."""
     lines = []
@@ -190,22 +128,22 @@ def results(out, crossings, rows):
     commits = set()
     for crossing in crossings:
         for bench in BENCHES:
-            own = bench_rows(rows, bench)
-            if not own:
+            names = [row["name"] for row in bench_rows(rows, bench)]
+            if not names:
                 raise ValueError(f"bench {bench} has no row with a limit")
             record = run_folder(out, crossing, bench).with_suffix(".json")
+            log = run_folder(out, crossing, bench).with_suffix(".log")
             if not record.exists():
-                lines += [(crossing, bench, name, "not run", limit, False, "")
-                          for name, _, limit, _ in judge(own, "")]
+                lines += [(crossing, bench, name, "not run", "", False, "") for name in names]
                 continue
             state = json.loads(record.read_text())
             total += state["cpu_seconds"]
             commits.add(state.get("commit", "unknown"))
             seconds = f"{state['cpu_seconds']:.0f}"
-            text = bench_output(out, crossing, bench)
-            judged = judge(own, text or "")
-            if text is None:
-                judged = [(name, "no log", limit, False) for name, _, limit, _ in judged]
+            if log.exists():
+                judged = verdicts(log.read_text(errors="replace"), names, crossing)
+            else:
+                judged = [(name, "no log", "", False) for name in names]
             lines += [(crossing, bench, *line, seconds) for line in judged]
 
             # signoff sim also exits 1 on a missed row, so only an exit that no miss explains is added
@@ -230,9 +168,9 @@ def write_record(corners, lines, total, commits):
         "transistors. Each block's shortest bench ran once at each "
         f"crossing with `signoff sim {CONFIG} BENCH --corner NAME --samples 0`, on the schematics "
         f"with estimated wire loads, by `make crossings` from commit {' and '.join(commits) or 'none'}. "
-        "Each figure is the worst value that the bench printed under the name of a row, held to that "
-        "row's limit. A bench that did not run, or a figure that was not printed or is not a number, "
-        "counts as missed. The whole-circuit benches (modulator, trim) were not run.",
+        "Each value, limit and verdict is the one that `signoff sim` printed for the row. A bench that "
+        "did not run, or a row that signoff did not report, counts as missed. The whole-circuit "
+        "benches (modulator, trim) were not run.",
         "",
         "| crossing | process | VDDA, VDDD (V) | temperature (C) | resistors, capacitors |",
         "|---|---|---|---|---|",
