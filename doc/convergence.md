@@ -10,8 +10,12 @@ both runs.
 
 | bench | corner | cycles | setting | N+ | N- | wrong codes | strobe-low changes | CPU s | agree |
 |---|---|---|---|---|---|---|---|---|---|
-| modulator | ss_cold | 199 | 0.5 ns limit | 27 | 27 | 0 | 0 | 522 | NO |
-| modulator | ss_cold | 199 | bench setting, 2 ns limit | 26 | 26 | 0 | 1 | not timed | NO |
+| modulator | ff_hot | 199 | 0.5 ns limit | 26 | 26 | 0 | 0 | 533 | NO |
+| modulator | ff_hot | 199 | bench setting, 2 ns limit | 26 | 29 | 0 | 5 | not timed | NO |
+| modulator | ss_cold | 199 | 0.5 ns limit | 27 | 27 | 0 | 0 | 533 | yes |
+| modulator | ss_cold | 199 | bench setting, 2 ns limit | 26 | 26 | 0 | 0 | not timed | yes |
+| modulator | tt | 199 | 0.5 ns limit | 26 | 26 | 0 | 0 | 558 | yes |
+| modulator | tt | 199 | bench setting, 2 ns limit | 26 | 26 | 0 | 0 | not timed | yes |
 | trim | ff_hot | 179 | 0.5 ns limit | 26 | 26 | 0 | 0 | 322 | NO |
 | trim | ff_hot | 179 | bench setting, 2 ns limit | 27 | 28 | 0 | 0 | not timed | NO |
 | trim | ss_cold | 179 | 0.5 ns limit | 27 | 26 | 0 | 0 | 304 | yes |
