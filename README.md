@@ -72,7 +72,7 @@ The second builds everything, runs the tests, runs the sign-off and prints the o
 
 The whole circuit has 611 MOSFETs, and the sequencer runs in Icarus through ngspice's d_cosim. A 20-cycle copy of the tt modulator bench took 32 CPU-s, about 1.6 s a cycle with start-up included. The 1150-cycle modulator bench is the longest run of CI, and the 180-cycle trim bench runs 34 times. ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7. They also set xmu=0.4, which damps trapezoidal ringing on latched outputs, and rshunt=1e12, which stopped held latches turning over between phases at no extra CPU time in the runs we compared. Some still turn over a step before their strobe (doc/failures.md).
 
-The whole sign-off run of both configurations above took 52.8 minutes on 8 cores while other simulations shared the machine, and the clean-clone CI run of the previous landing took 37.3 minutes. That is within the 60-minute bound but over the 30-minute aim, which is an open item. The 34 trim runs start first, and the four modulator runs then take most of the time on their own.
+The clean-clone CI run (`.ci/run`) of commit e36a727, with the same circuits, benches and figures as this landing, took 44.4 minutes on 8 cores and ended SIGNOFF OPEN for the modulator and SIGNOFF PASS for the OTA. That is within the 60-minute bound but over the 30-minute aim, which is an open item. The drawn OTA and CMFB made it about 7 minutes longer than the previous landing's 37.3 minutes. The 34 trim runs start first, and the four modulator runs then take most of the time on their own.
 
 ## Layout of the repository
 
