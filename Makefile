@@ -69,11 +69,11 @@ test: setup rtl
 check: test signoff pending
 
 signoff: setup rtl layout
-	@status=0; for config in $(CONFIGS); do \
+	@$(PYTHON) tools/cpu_time.py Sign-off sh -c 'status=0; for config in $(CONFIGS); do \
 		log=build/signoff_$$(basename $$config .toml).log; \
 		signoff run $$config 2>&1 | tee $$log; \
-		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
-	done; exit $$status
+		tail -n 1 $$log | grep -Eq "^SIGNOFF (PASS|OPEN)" || status=1; \
+	done; exit $$status'
 
 pending:
 	@echo "Open items (signoff/pending):"
