@@ -79,7 +79,7 @@ def corrected_output(bits, decisions, beta_estimate):
 
 
 def trim_compares(cycles, supply, least=8):
-    """Held INT1, taps, SGN and Q of every trim compare, for decisions.trim_decision_errors."""
+    """Held INT1, taps, SGN and Q of every trim compare, for decisions.trim_check."""
     strobed = cycles.sample("strt", TRIM_STROBE_OFFSET) > 0.5 * supply
     # The plates take the taps in the phase 2 before the compare, so the compare just after an
     # SGN change still holds the other sign's taps. The sequencer never uses it (CLEAR).

@@ -216,3 +216,115 @@ this landing.
      - M
      - tools/post_trim.py prints the held gain, CM error and gain_cm_ok before the fit.
      - trim bench (gain_cm_yield over 30 seeds at ss_cold)
+
+Review of the drawn-core landing
+--------------------------------
+
+Findings D1 to D6 and the minor points of the review of the drawn-core landing. Status is that
+of this landing, and a finding whose fix is planned but not built is not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Item
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - D1
+     - One β̂ serves both integrators, but INT2's fitted pole error is 15 to 30 % below INT1's
+       (0.0077 to 0.0092 against 0.0095 to 0.011). With β2 = 0.0079 and β̂ = β1 the noise-free
+       leakage falls by 14.5 dB instead of 27.8 dB, and the 1024-cycle function records cannot
+       show it.
+     - S
+     - Planned: the modulator bench prints β1 and β2, the model takes each integrator's pole
+       from its own swing and load, and the design holds the two poles within 5 % of each
+       other. A second discharge of INT2 gives β̂2 should that fail.
+     - Not covered yet.
+   * - D2
+     - OTA flicker noise is in no budget. A .noise run of the extracted OTA gives 15.3 µV rms
+       in band at tt (-87.3 dBFS), as large as kT/C of Cs, which leaves the model under 1 dB
+       above the 70 dB row.
+     - S
+     - Planned: in-band OTA flicker at -93 dBFS or less by design (pair and load area, or
+       top plates reset to the OTA's inputs), and the model takes the OTA's input-referred
+       spectrum from .noise.
+     - Not covered yet.
+   * - D3
+     - The trim-decision check allowed 5 mV, while INT1 moves about 4 mV a cycle near the
+       taps, so a count one cycle late passed. At ff_hot and the 2 ns limit the trim bench
+       counted 27 and 28 against 26 and 26 at 0.5 ns, and the check read 0.
+     - S
+     - The check takes the comparator's trip at 0.5 mV below the tap on the held INT1, within
+       1.4 mV either way. Eight resolved trim runs at the four corners put it between 1.43 mV
+       below and 0.50 mV above the tap, and the capture grid adds under 0.03 mV. Without
+       mismatch the margin must stay under half of INT1's step where each discharge ends, so
+       a count one cycle late or early leaves a compare beyond the margin reading the wrong
+       way, unless the held INT1 lies within the margin of the trip. Mismatch samples use
+       25 mV, three times the comparator's estimated offset on INT1.
+     - tests/test_decisions.py (known answer, one cycle late and early at either sign, a
+       margin too wide for the step, garbled input, and the compares of trim bench and
+       modulator deck runs at tt and ff_hot, where the 2 ns ff_hot runs read 2);
+       trim_decisions_trim and trim_decisions_modulator at every corner
+   * - D4
+     - REFP and REFN recover through their source after each φ2 transfer. Above about
+       2.5 kΩ the residue rises past -100 dBFS and becomes distortion, while the datasheet
+       asks for 50 Ω with no run behind it.
+     - S
+     - Planned: the model carries the source resistance, the datasheet states the largest
+       that costs 0.5 dB, and a two-tone transistor run with in-band third-order products
+       checks it.
+     - Not covered yet.
+   * - D5
+     - Nothing runs above -10 dBFS, where INT1 already peaks near 0.56 V differential, past
+       the 0.5 V of flat gain, while the datasheet gives 0 dBFS as the input range. Overload
+       recovery is untested.
+     - S
+     - Planned: a model sweep of SNDR from -60 to 0 dBFS, and a transistor run with a 0 dBFS
+       burst followed by -10 dBFS.
+     - Not covered yet.
+   * - D6
+     - The whole run costs about 356 CPU-minutes, about 180 minutes on two cores against
+       CI's 120-minute limit.
+     - S
+     - In progress: the whole run within 180 CPU-minutes, with a shorter comparators bench,
+       shorter trim runs and fine steps only in a window after each strobe.
+     - Not covered yet.
+   * - D-minor
+     - The trim bench's flash loads were three front ends at m=2, which ngspice can drop on a
+       subcircuit of the project's own and which share one mismatch draw.
+     - M
+     - Six front ends on the flash's own taps, each with its own 32 fF gate loads.
+     - trim bench at tt (N+ 26, N- 26, β̂ 2.31 % off the fitted β), ss_cold and ss_hot at the
+       2 ns limit and ff_hot at 0.5 ns. At ff_hot and 2 ns the new deck loses charge from INT1
+       in φ2 and counts 17 and more than 100 (doc/failures.md, pending).
+   * - D-minor
+     - At a uniform 0.5 ns limit the ff_hot modulator bench read Y 66.38 dB after trim against
+       71.32 dB at 2 ns. Another trajectory moves a 1024-cycle figure by 5 dB.
+     - M
+     - No design choice rests on one 1024-cycle figure. The trim's worth is judged on long
+       records (D1).
+     - Not covered yet.
+   * - D-minor
+     - reltol 1e-4 at the 2 ns limit gave the ff_hot counts of the 0.5 ns limit but left 18
+       latch changes before a strobe, at 1.5 times its CPU.
+     - M
+     - The step limit is the setting that resolves latches, and reltol stays 1e-3.
+     - make convergence (0.5 ns limit, doc/convergence.md); strobe_low_modulator and
+       strobe_low_trim at every corner
+   * - D-minor
+     - The 74 dB stretch row lies above the loop's own ceiling of about 72.4 dB with a
+       noiseless OTA (flash error near -84.3 dBFS, kT/C of Cs -86.8 dBFS at 27 C).
+     - M
+     - The row stays printed as unmet with its best figure, since Cs, the flash and the loop's
+       coefficients are fixed by the specification.
+     - Not covered yet (model_sndr_stretch, model not built).
+   * - D-minor
+     - An earlier reading compared the transistors with the ideal loop at β = 0.011 and took
+       the difference for a floor set by D1. At β = 0.0109 the same loop reads 70.9 dB, so
+       that comparison measured the record's spread.
+     - M
+     - Transistor figures are compared with the ideal loop at the same β over several record
+       phases, never with one record.
+     - Not covered yet.

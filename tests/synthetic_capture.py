@@ -43,12 +43,12 @@ def write(path, beta=0.0125, count_plus=24, count_minus=23, trim_cycles=40, cycl
         x_cycle[lead + k * points - 1:lead + (k + 1) * points - 1] = second[k]
     x_cycle[lead + cycles * points - 1:] = second[-1]
 
-    # Trim: INT1 precharged to +Vref, then -Vref, decaying at beta with the compare against
-    # ±0.75 Vref strobed late in phase 1
+    # Trim: INT1 precharged to +0.9 Vref, then -0.9 Vref, decaying at beta with the compare
+    # against ±0.75 Vref strobed late in phase 1, so that both discharges cross their taps
     half = trim_cycles // 2
     sign = (n >= half) & (n < trim_cycles)
     age = np.where(sign, n - half, n)
-    decay = np.where(sign, -1.0, 1.0) * (1 - beta) ** age
+    decay = np.where(sign, -0.9, 0.9) * (1 - beta) ** age
     first = np.where(n < trim_cycles, decay, first)
     compare = (np.abs(decay) > 0.75) & (n < trim_cycles)
     strt = np.zeros(total)

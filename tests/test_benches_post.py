@@ -11,10 +11,11 @@ from analysis import capture, trim
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def run_post(script, folder):
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / script)],
-                            env={"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8",
-                                 "PATH": "/usr/bin:/bin"},
+def run_post(script, folder, seed=""):
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "PATH": "/usr/bin:/bin"}
+    if seed is not None:
+        environment["SIGNOFF_SEED"] = seed
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / script)], env=environment,
                             capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -185,3 +186,28 @@ def test_capture_without_trim_compares_fails(tmp_path):
     for script in ("post_modulator.py", "post_trim.py"):
         code, figures, _ = run_post(script, tmp_path)
         assert code != 0 and "trim_decision_errors" not in figures
+
+
+def test_trim_count_one_cycle_late_is_counted(tmp_path):
+    columns = synthetic_capture.write(tmp_path / "capture.txt")
+    points = capture.POINTS_PER_CYCLE
+    cycles = capture.Cycles(columns)
+    # The plus discharge crosses its tap at cycle 15, where its compare now still reads 1
+    late = cycles.first + 15 * points
+    assert columns["trimcmp"][late + points // 2] == 0
+    columns["trimcmp"][late:late + points] = synthetic_capture.SUPPLY
+    rewrite(tmp_path / "capture.txt", columns)
+    for script in ("post_modulator.py", "post_trim.py"):
+        code, figures, error = run_post(script, tmp_path)
+        assert figures["trim_decision_errors"] == 1, (script, error)
+        # A mismatch sample allows the comparator's offset
+        code, figures, error = run_post(script, tmp_path, seed="3")
+        assert figures["trim_decision_errors"] == 0, (script, error)
+
+
+def test_trim_check_needs_a_readable_seed(tmp_path):
+    synthetic_capture.write(tmp_path / "capture.txt")
+    for script in ("post_modulator.py", "post_trim.py"):
+        for seed in (None, "three"):
+            code, figures, _ = run_post(script, tmp_path, seed=seed)
+            assert code != 0 and "trim_decision_errors" not in figures

@@ -49,10 +49,11 @@ def main(folder):
     second = cycles.difference("xp", "xn", record.HELD_OFFSET, exit_cycle + 1, 16)
 
     # Every comparator decision resolved: no flash or trim latch moves while its strobe is low, and
-    # every trim compare agrees with the held INT1 against the taps
+    # every trim compare, so every count, agrees with the held INT1 against its tap
     strobe_low = decisions.comparator_changes(record.latches(folder), record.FLASH_OUTPUTS, supply)
-    trim_errors = decisions.trim_decision_errors(*record.trim_compares(cycles, supply))
-    print(f"strobe_low_changes = {strobe_low}")
+    print(f"strobe_low_changes = {strobe_low}", flush=True)
+    trim_errors = decisions.trim_check(record.trim_compares(cycles, supply),
+                                       os.environ.get("SIGNOFF_SEED"))
     print(f"trim_decision_errors = {trim_errors}", flush=True)
     print(f"n_plus = {count_plus}")
     print(f"n_minus = {count_minus}")

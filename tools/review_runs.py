@@ -56,7 +56,9 @@ def edit_deck(text, substitutions):
 
 def post_trim(folder, supply):
     """Figures that tools/post_trim.py prints for a finished run."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(supply))
+    # Review runs change a nominal deck and carry no mismatch
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(supply),
+                       SIGNOFF_SEED="")
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "post_trim.py")],
                             env=environment, capture_output=True, text=True)
     if result.returncode != 0:

@@ -31,12 +31,12 @@ Figures come from a whole `signoff run` of both configurations on this landing's
 | Whole circuit SNDR after its own trim, every corner | ≥ 60 dB | 67.4 dB (tt), 69.6 to 71.3 dB elsewhere | extracted OTA, schematic elsewhere | met |
 | Analog supply power | ≤ 1.2 mW | 0.380 mW (tt) | extracted OTA, schematic elsewhere | met |
 | Flash codes against the held X (own row) | 0 | 0 at every corner | extracted OTA, schematic elsewhere | met |
-| Trim estimate against the fitted pole error | ≤ 15 % | 5.2 % (ss_hot), 2.7 to 4.8 % elsewhere | extracted OTA, schematic elsewhere | met |
+| Trim estimate against the fitted pole error | ≤ 15 % | 4.6 % (ss_hot), 1.5 % (ss_cold), 2.3 % (tt), no figure at ff_hot | extracted OTA, schematic elsewhere | open |
 | Trim yield, 30 seeds at ss_cold | ≥ 0.96 | 1 (30 of 30, β̂ within 0.3 to 4.3 %) | extracted OTA, schematic elsewhere | met |
 | Gain and CM yield, 30 seeds at ss_cold | ≥ 0.96 | 1 (gain 32.0 dB or more, CM within 22.2 mV) | extracted OTA, schematic elsewhere | met |
 | Flash outputs and trim latch changing while their strobe is low, modulator (own row) | 0 | 31 (ff_hot), 2 to 4 elsewhere | extracted OTA, schematic elsewhere | open |
-| V1 and trim latch changing while their strobe is low, trim bench (own row) | 0 | 0 at every corner | extracted OTA, schematic elsewhere | met |
-| Trim compares against the held INT1, beyond 5 mV (own rows) | 0 | 0 at every corner, both benches | extracted OTA, schematic elsewhere | met |
+| V1 and trim latch changing while their strobe is low, trim bench (own row) | 0 | 0 at tt, ss_cold and ss_hot, no figure at ff_hot | extracted OTA, schematic elsewhere | open |
+| Trim compares against the held INT1, beyond 1.4 mV of the measured trip (own rows) | 0 | trim bench 0 at tt, ss_cold and ss_hot, no figure at ff_hot; first 200 modulator cycles 0 at tt, 2 at ff_hot | extracted OTA, schematic elsewhere | open |
 | Comparator decision at 2 mV overdrive (own row) | ≤ 10 ns | 5.14 ns (ss_hot) | schematic | met |
 | Flash threshold error, X common mode on the ladder midpoint and ±50 mV (own row) | ≤ 10 mV | 3.54 mV (ss_cold) | schematic | met |
 | Trim comparator shift with VCM ±20 mV (own row) | ≤ 2 mV | 1.09 mV (ff_hot) | schematic | met |
@@ -45,6 +45,8 @@ Figures come from a whole `signoff run` of both configurations on this landing's
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | met |
 | Model SNDR, leakage drop, model counts | | not built | model | open |
 | Sequencer slack and routing | | not built | OpenROAD | open |
+
+The trim bench's flash loads were then changed from three front ends at m=2 to six separate ones, and the trim-decision check was made to see a count one cycle off. The trim bench's rows at the four corners above come from `signoff sim` runs after that change, and the 30-seed rows were not rerun. At ff_hot and the 2 ns limit INT1 now loses charge in φ2 and the trim ends too late for the fit, so the bench gives no figures there, while the same deck at a 0.5 ns limit counts 26 and 26 with β̂ 1.46 % from the fitted β (doc/failures.md). The new check reads 2 on the earlier ff_hot trim run at 2 ns (27 and 28, one cycle late at both signs) and 0 on every resolved run. The modulator deck was rerun for its first 200 cycles only, at tt (0) and ff_hot (2, with N- 29).
 
 In the tt modulator bench the 1-bit output reads 65.3 dB, Y without trim 64.0 dB and Y after trim 67.4 dB, with N+ = N- = 26. The 1024-cycle record keeps few in-band bins, so these SNDR figures move by a few dB from one run to the next (73.0 dB at tt in the previous landing's run on the schematic OTA).
 

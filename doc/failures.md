@@ -63,10 +63,13 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 - **Strobe-low checks missed the trim latch.** The trim figures looked at V1 and the flash outputs only, so seeds 8 and 22 showed up only as a wrong count. Both whole-circuit benches now capture q_raw and count its changes while STRT is low, from its first strobe on.
 - **Strobe-low check on interpolated points.** Most changes that the grid check found in the tt and ss_cold modulator runs were decisions taken in the same 2 ns solver step as the strobe edge. On the 6.1 ns capture grid, interpolation put the output's crossing and the strobe's crossing at the same instant, and rounding decided the order. The benches now also write the strobes and latches on the solver's own points (latches.txt), and the check is made there. That removed those cases, and it also found the turn-overs one or two solver steps before a strobe that the grid had hidden inside its interval (4 at tt, 2 at ss_cold, 2 at ss_hot and 31 at ff_hot over 1150 cycles).
 
+- **Trim-decision check blind to a late count.** The check counted a trim compare as wrong only beyond 5 mV of the taps, while INT1 moves about 4 mV a cycle near them, so the ff_hot trim bench at the 2 ns limit counted 27 and 28 (26 and 26 at 0.5 ns) with no error. In eight resolved trim runs (the four corners at 0.5 ns, tt, ss_cold and ss_hot at 2 ns with the same counts, and the earlier tt run) the comparator tripped between 1.43 mV below and 0.50 mV above the tap on the held INT1. The capture grid accounts for under 0.03 mV of that. The check now takes the trip at 0.5 mV below the tap with a 1.4 mV margin, under half of INT1's 4.0 to 4.3 mV step, and reads 2 on that ff_hot run and 0 on the resolved ones. Mismatch samples keep a 25 mV margin for the comparator's own offset.
+
 ## Open on the whole circuit
 
 - **Latched outputs turning over a step before their strobe.** With rshunt, the first 135 cycles of the ff_hot modulator bench (schematic OTA) still showed two flash latches turning over one solver step before STRB rose, with set and reset low, after which the real decision followed. The 0.5 ns limit showed none in the same window, with or without rshunt. We tried, over the same window: a 1 ns limit (1.29 times the CPU, one trim latch change before STRT), chgtol=1e-15 (1.4 times, one V1 change), Gear integration (1.6 times, more than 20 changes), itl4=100 and bypass=0 (no change). The 0.5 ns limit costs 1.6 times the CPU, which would take CI past 60 minutes.
-- **Trim counts at ff_hot depend on the step.** At ff_hot the trim bench counts N+ 27, N- 28 at the 2 ns limit, 27 and 25 at 1 ns and 26 and 26 at 0.5 ns, and the first 200 modulator cycles count N- 29 against 26 at 0.5 ns. Near the stop INT1 moves about 4 mV a cycle, so a trim decision a few millivolts off moves a count, and at ff_hot the 2 ns step crosses the STRT edge and the regeneration in one step. tt and ss_cold agree within one count. trim_error stays within its row (4.8 % at ff_hot), but the convergence check does not pass there.
+- **Trim counts at ff_hot depend on the step.** At ff_hot the trim bench with the earlier flash loads counts N+ 27, N- 28 at the 2 ns limit, 27 and 25 at 1 ns and 26 and 26 at 0.5 ns, and the first 200 modulator cycles count N- 29 against 26 at 0.5 ns. Near the stop INT1 moves about 4 mV a cycle, so a trim decision a few millivolts off moves a count, and at ff_hot the 2 ns step crosses the STRT edge and the regeneration in one step. tt and ss_cold agree within one count. trim_error stays within its row (4.8 % at ff_hot), but the convergence check does not pass there.
+- **INT1 loses charge at ff_hot with the 2 ns limit.** Once the trim bench's six flash front ends were repeated instead of three at m=2, the ff_hot trim bench at the 2 ns limit lost about 8 mV more of INT1 in each φ2 from cycle 33 on, and INT1 later grew for tens of cycles of the minus discharge. The summing nodes followed the output at the usual gain, so the charge on Cf itself was lost. The counts were N+ 17 and N- 105, the trim ended too late for the 64-cycle fit, and the bench gave no figures at ff_hot. The same deck at a 0.5 ns limit counts 26 and 26 with β̂ 1.46 % from the fitted β, and tt, ss_cold and ss_hot count the same at 2 ns and 0.5 ns. The 2 ns limit was already marginal at ff_hot, so a small netlist change moves it. This stays open until the whole-circuit benches resolve ff_hot.
 
 ## Open at the crossings
 
