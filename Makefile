@@ -80,9 +80,9 @@ pending:
 	@cat signoff/pending
 
 # CONVERGENCE
-# Reruns the whole-circuit decks of a signoff sim run at a 0.5 ns step limit and compares their
+# Reruns the whole-circuit decks of a signoff sim run at a 0.25 ns step limit and compares their
 # decisions (doc/convergence.md). The modulator check covers the first 200 cycles, trim included.
-CONVERGENCE_CORNERS ?= tt
+CONVERGENCE_CORNERS ?= tt ff_hot
 convergence: setup rtl layout
 	@for corner in $(CONVERGENCE_CORNERS); do \
 		signoff sim $(CONFIG) trim --corner $$corner --samples 0 > build/convergence_trim_$$corner.log || exit 1; \

@@ -13,21 +13,24 @@ asequencer [clk_d rst_n_d trim_start_d trimcmp_d]
 .model sequencer d_cosim simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/rtl/trim_sequencer_bench.vvp"]
 
-* xmu=0.4 damps the trapezoidal ringing that at a 2 ns step moved latched outputs a step
-* before their strobe; it left the number of timepoints unchanged.
-* rshunt=1e12 ties every node to ground through 1 TOhm. Without it a held comparator latch
-* sometimes turned over in one step between phases, with its set and reset inputs low, while
-* the switched-capacitor gates float. 1 pA moves a 150 fF gate by under 1 uV in a phase.
+* The 0.5 ns step limit resolves every comparator decision. Coarser limits let held latches
+* turn over just before their strobe and counted the trim one or two compares late at ff_hot,
+* because the truncation-error control does not see charges of a few fC (doc/convergence.md).
+* xmu=0.4 damps trapezoidal ringing on latched outputs after a large step.
+* rshunt=1e12 ties every node to ground through 1 TOhm, which keeps the floating
+* switched-capacitor gates from leaving the matrix badly conditioned between phases.
+* 1 pA moves a 150 fF gate by under 1 uV in a phase.
 .options xtrtol=7 klu xmu=0.4 rshunt=1e12
 .control
 set num_threads=1
 let period = 195.3125e-9
-* Trim ends about 30 cycles plus both counts after the start, then 17 cycles before the fit
-let cycles = 180
+* Trim ends about 25 cycles plus both counts after the start, then 17 cycles before the
+* 32-cycle fit, with room for counts about ten above the nominal 26
+let cycles = 140
 let step = period / 32
 let stop = cycles * period
 save v(xdut.xtrim.q_raw) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.p1) v(xdut.strb) v(xdut.strt) v(trimcmp) v(sgn_bridge) v(xdut.t7) v(xdut.t1) v(ten_bridge) v(th0) v(th1) v(th2) v(v1) v(th4) v(th5) v(th6) v(xdut.xp) v(xdut.xn) v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) v(charge) v(trim_fail) v(np0) v(np1) v(np2) v(np3) v(np4) v(np5) v(np6) v(np7) v(np8) v(nm0) v(nm1) v(nm2) v(nm3) v(nm4) v(nm5) v(nm6) v(nm7) v(nm8)
-tran $&step $&stop 0 2n
+tran $&step $&stop 0 0.5n
 
 * Strobes and latches on the solver's own points, where a decision and its strobe edge never
 * share an interpolated point

@@ -8,7 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from analysis import capture, decisions, record, trim  # noqa: E402
 
-FIT_CYCLES = 64
+# A 32-cycle fit reads beta 0.7 % above a 64-cycle fit of the same run at tt and at ff_hot
+FIT_CYCLES = 32
 TRIM_LIMIT_PCT = 15
 GAIN_FLOOR_DB = 26
 CM_LIMIT = 0.05
