@@ -5,8 +5,9 @@ Comparators: flash thresholds, trim comparator thresholds, decision time and kic
 
 .param per=195.3125n
 
-* A looser tolerance let the timestep run past the regeneration and moved trip points by 12 mV.
-.option reltol=1e-4
+* xmu=0.4 damps the trapezoidal ringing that a 5 ns step leaves on the switched-capacitor
+* nodes. Without it X rang by 0.1 mV at the strobes. KLU is faster on this matrix.
+.options klu xmu=0.4
 
 * SUPPLIES
 * Each block has its own source so that its current can be read.
@@ -15,6 +16,8 @@ vdda_flash_hi vdda_flash_hi 0 {vdd}
 vdda_flash_lo vdda_flash_lo 0 {vdd}
 vdda_trim vdda_trim 0 {vdd}
 vddd_trim vddd_trim 0 {vddd}
+vdda_trim_cm vdda_trim_cm 0 {vdd}
+vddd_trim_cm vddd_trim_cm 0 {vddd}
 vdda_dec vdda_dec 0 {vdd}
 
 * REFERENCES
@@ -41,17 +44,30 @@ r_p2b p2b_src p2b 100
 r_strobe_flash strobe_flash_src strobe_flash 100
 r_strobe_trim strobe_trim_src strobe_trim 100
 
+* STEP CONTROL
+* A long step through the first nanoseconds of a regeneration can decide against the input, and
+* a uniform 0.5 ns limit doubles the CPU time. ngspice takes each corner of this source as a
+* breakpoint and restarts with short steps after it, so for 8 ns after each strobe edge the steps
+* stay below 0.4 ns, and the rest of the cycle keeps the 5 ns limit. It drives only its resistor.
+vcomb comb 0 pwl(0.0000n 0 32.8000n 0.001 33.8000n 0 34.8000n 0.001 35.8000n 0 36.8000n 0.001
++ 37.8000n 0 38.8000n 0.001 39.8000n 0 40.8000n 0.001 55.8000n 0 56.8000n 0.001
++ 57.8000n 0 58.8000n 0.001 59.8000n 0 60.8000n 0.001 61.8000n 0 62.8000n 0.001
++ 63.8000n 0 195.3125n 0) r=0
+r_comb comb 0 1k
+
 * FLASH INPUT
-* Each threshold in turn gets 33 cycles of slow ramp from 6 mV below to 6 mV above it.
-* The source is the second integrator's held output, 2 kOhm with 1 pF.
-vxp xp_src 0 pwl(0.0000n 0.709500 541.6250n 0.709500 6985.9375n 0.715500 6986.9375n 0.772000
-+ 13431.2500n 0.778000 13432.2500n 0.834500 19876.5625n 0.840500 19877.5625n 0.897000
-+ 26321.8750n 0.903000 26322.8750n 0.959500 32767.1875n 0.965500 32768.1875n 1.022000
-+ 39212.5000n 1.028000 39213.5000n 1.084500 45657.8125n 1.090500)
-vxn xn_src 0 pwl(0.0000n 1.090500 541.6250n 1.090500 6985.9375n 1.084500 6986.9375n 1.028000
-+ 13431.2500n 1.022000 13432.2500n 0.965500 19876.5625n 0.959500 19877.5625n 0.903000
-+ 26321.8750n 0.897000 26322.8750n 0.840500 32767.1875n 0.834500 32768.1875n 0.778000
-+ 39212.5000n 0.772000 39213.5000n 0.715500 45657.8125n 0.709500)
+* From cycle 3 each threshold in turn gets 13 strobes of slow ramp, 1 mV of X apart, from 6 mV
+* below to 6 mV above (k - 3) 124.375 mV, a quarter of the 497.5 mV that reaches the ladder. The
+* ramp jumps to the next threshold 150 ns into phase 2. The source is the second integrator's
+* held output, 2 kOhm with 1 pF.
+vxp xp_src 0 pwl(0.0000n 0.710242 541.6250n 0.710242 3079.6875n 0.716740 3080.6875n 0.772430
++ 5618.7500n 0.778927 5619.7500n 0.834617 8157.8125n 0.841115 8158.8125n 0.896805
++ 10696.8750n 0.903302 10697.8750n 0.958992 13235.9375n 0.965490 13236.9375n 1.021180
++ 15775.0000n 1.027677 15776.0000n 1.083367 18314.0625n 1.089865)
+vxn xn_src 0 pwl(0.0000n 1.089758 541.6250n 1.089758 3079.6875n 1.083260 3080.6875n 1.027570
++ 5618.7500n 1.021073 5619.7500n 0.965383 8157.8125n 0.958885 8158.8125n 0.903195
++ 10696.8750n 0.896698 10697.8750n 0.841008 13235.9375n 0.834510 13236.9375n 0.778820
++ 15775.0000n 0.772323 15776.0000n 0.716633 18314.0625n 0.710135)
 r_xp xp_src xp 2k
 r_xn xn_src xn 2k
 c_xp xp 0 1p
@@ -103,32 +119,56 @@ c_thl5 thl5 0 30f
 c_thl6 thl6 0 30f
 
 * TRIM COMPARATOR INPUT
-* Six segments of 33 cycles: SGN 0 then 1, at VCM on the ladder midpoint, 20 mV above it and
-* 20 mV below it. The input common mode follows VCM as the first integrator's CMFB would.
-* Each segment ramps |INP - INN| down through the 0.375 V trip point.
-vinp inp_src 0 pwl(0.0000n 1.090500 541.6250n 1.090500 6985.9375n 1.084500 6986.9375n 0.709500
-+ 13431.2500n 0.715500 13432.2500n 1.110500 19876.5625n 1.104500 19877.5625n 0.729500
-+ 26321.8750n 0.735500 26322.8750n 1.070500 32767.1875n 1.064500 32768.1875n 0.689500
-+ 39212.5000n 0.695500)
-vinn inn_src 0 pwl(0.0000n 0.709500 541.6250n 0.709500 6985.9375n 0.715500 6986.9375n 1.090500
-+ 13431.2500n 1.084500 13432.2500n 0.729500 19876.5625n 0.735500 19877.5625n 1.110500
-+ 26321.8750n 1.104500 26322.8750n 0.689500 32767.1875n 0.695500 32768.1875n 1.070500
-+ 39212.5000n 1.064500)
-vvcm vcm_src 0 pwl(0.0000n 0.9 13431.2500n 0.9 13432.2500n 0.92 26321.8750n 0.92
-+ 26322.8750n 0.88)
-vsgn sgn_src 0 pwl(0.0000n 0 6985.9375n 0 6986.9375n {vddd} 13431.2500n {vddd} 13432.2500n 0
-+ 19876.5625n 0 19877.5625n {vddd} 26321.8750n {vddd} 26322.8750n 0 32767.1875n 0
-+ 32768.1875n {vddd})
-r_inp inp_src inp 2k
-r_inn inn_src inn 2k
-c_inp inp 0 1p
-c_inn inn 0 1p
-r_vcm vcm_src vcm 100
-r_sgn sgn_src sgn 100
+* Three comparators side by side, with VCM on the ladder midpoint, 20 mV above it and 20 mV below
+* it. Each has its own source, and its input common mode follows its VCM as the first
+* integrator's CMFB would. From cycle 3 each runs 41 strobes with SGN at 0 and then 41 with SGN
+* at 1, with |INP - INN| falling 0.3 mV a strobe from 6 mV above to 6 mV below 373.125 mV. SGN
+* steps 150 ns into phase 2.
+vinp_mid inp_mid_src 0 pwl(0.0000n 1.089639 541.6250n 1.089639 8548.4375n 1.083490
++ 8549.4375n 0.710361 16556.2500n 0.716510)
+vinn_mid inn_mid_src 0 pwl(0.0000n 0.710361 541.6250n 0.710361 8548.4375n 0.716510
++ 8549.4375n 1.089639 16556.2500n 1.083490)
+vinp_high inp_high_src 0 pwl(0.0000n 1.109639 541.6250n 1.109639 8548.4375n 1.103490
++ 8549.4375n 0.730361 16556.2500n 0.736510)
+vinn_high inn_high_src 0 pwl(0.0000n 0.730361 541.6250n 0.730361 8548.4375n 0.736510
++ 8549.4375n 1.109639 16556.2500n 1.103490)
+vinp_low inp_low_src 0 pwl(0.0000n 1.069639 541.6250n 1.069639 8548.4375n 1.063490
++ 8549.4375n 0.690361 16556.2500n 0.696510)
+vinn_low inn_low_src 0 pwl(0.0000n 0.690361 541.6250n 0.690361 8548.4375n 0.696510
++ 8549.4375n 1.069639 16556.2500n 1.063490)
+vsgn sgn_src 0 pwl(0 0 8548.4375n 0 8549.4375n {vddd})
+vvcm_mid vcm_mid_src 0 0.9
+vvcm_high vcm_high_src 0 0.92
+vvcm_low vcm_low_src 0 0.88
+r_inp_mid inp_mid_src inp_mid 2k
+r_inn_mid inn_mid_src inn_mid 2k
+r_inp_high inp_high_src inp_high 2k
+r_inn_high inn_high_src inn_high 2k
+r_inp_low inp_low_src inp_low 2k
+r_inn_low inn_low_src inn_low 2k
+c_inp_mid inp_mid 0 1p
+c_inn_mid inn_mid 0 1p
+c_inp_high inp_high 0 1p
+c_inn_high inn_high 0 1p
+c_inp_low inp_low 0 1p
+c_inn_low inn_low 0 1p
+r_vcm_mid vcm_mid_src vcm_mid 100
+r_vcm_high vcm_high_src vcm_high 100
+r_vcm_low vcm_low_src vcm_low 100
+r_sgn_mid sgn_src sgn_mid 100
+r_sgn_high sgn_src sgn_high 100
+r_sgn_low sgn_src sgn_low 100
 
-xtrim vdda_trim vddd_trim 0 inp inn t7 t1 vcm sgn p1 p1b p2 p2b strobe_trim qtrim trim_comparator
+xtrim vdda_trim vddd_trim 0 inp_mid inn_mid t7 t1 vcm_mid sgn_mid p1 p1b p2 p2b strobe_trim
++ q_mid trim_comparator
+xtrim_high vdda_trim_cm vddd_trim_cm 0 inp_high inn_high t7 t1 vcm_high sgn_high p1 p1b p2 p2b
++ strobe_trim q_high trim_comparator
+xtrim_low vdda_trim_cm vddd_trim_cm 0 inp_low inn_low t7 t1 vcm_low sgn_low p1 p1b p2 p2b
++ strobe_trim q_low trim_comparator
 * next-stage load estimate
-c_qtrim qtrim 0 30f
+c_q_mid q_mid 0 30f
+c_q_high q_high 0 30f
+c_q_low q_low 0 30f
 
 * DECISION TIME
 * Two lone comparators, one at the middle threshold and one at the lowest, see X step between
@@ -160,115 +200,26 @@ c_qdl qdl 0 30f
 
 .control
 set num_threads=1
-save xp xn xp_src xn_src xp_hi xn_hi xp_lo xn_lo
+save p1 xp xn xp_src xn_src xp_hi xn_hi xp_lo xn_lo
 + thm0 thm1 thm2 thm3 thm4 thm5 thm6 thh0 thh1 thh2 thh3 thh4 thh5 thh6
-+ thl0 thl1 thl2 thl3 thl4 thl5 thl6 refp refn t1 t7 inp inn inp_src inn_src
-+ qtrim strobe_flash strobe_trim qdm qdl vdda_flash#branch vdda_trim#branch vddd_trim#branch vrefp#branch
-+ vdda_flash vddd_trim
-tran 5n 45.66u
++ thl0 thl1 thl2 thl3 thl4 thl5 thl6 refp refn t1 t7
++ inp_mid inn_mid inp_high inn_high inp_low inn_low inp_mid_src inn_mid_src q_mid q_high q_low
++ strobe_flash strobe_trim qdm qdl vdda_flash#branch vdda_trim#branch vrefp#branch
++ vdda_flash
+tran 6.103515625n 18.36u 0 5n
 
-let per = 195.3125n
-let t_first = 540.625n
-let seg = 33*per
 meas tran vdda_level avg v(vdda_flash) from=1u to=2u
-meas tran vddd_level avg v(vddd_trim) from=1u to=2u
 let vh = vdda_level/2
-let vhd = vddd_level/2
 
 * LADDER
 let vref_ladder = v(refp) - v(refn)
 let vtap = v(t7) - v(t1)
-meas tran vref_avg avg vref_ladder from=1u to=45u
-meas tran vtap_avg avg vtap from=1u to=45u
-meas tran i_ladder avg vrefp#branch from=1u to=45u
+meas tran vref_avg avg vref_ladder from=1u to=18u
+meas tran i_ladder avg vrefp#branch from=1u to=18u
 let ladder_ua = -i_ladder*1e6
 let ladder_r_kohm = vref_avg / (ladder_ua * 1e-3)
 echo "ladder_current_ua = $&ladder_ua"
 echo "ladder_resistance_kohm = $&ladder_r_kohm"
-
-* FLASH THRESHOLDS
-* The trip point lies between the last strobe that read 0 and the first that read 1, and X is
-* read half a nanosecond before the strobe. Sets m, h and l have X's common mode on the ladder
-* midpoint, 50 mV above it and 50 mV below it.
-let xdiff = v(xp) - v(xn)
-let worst = 0
-foreach set m h l
-  let worst_$set = 0
-  let k = 0
-  foreach j 0 1 2 3 4 5 6
-    let t_start = t_first + k*seg
-    let t_stop = t_start + seg
-    meas tran t_flip_$set$j when v(th$set$j)=vh rise=1 from=$&t_start to=$&t_stop
-    let n_flip = floor((t_flip_$set$j - 32n)/per)
-    let t_hit = n_flip*per + 31.5n
-    let t_miss = t_hit - per
-    if t_miss < t_start
-      echo "error: comparator $j of set $set read 1 at the first strobe of its ramp"
-      quit 1
-    end
-    meas tran x_hit_$set$j find xdiff at=$&t_hit
-    meas tran x_miss_$set$j find xdiff at=$&t_miss
-    let threshold = (x_hit_$set$j + x_miss_$set$j)/2
-    let ideal = (k - 3)*vref_avg/4
-    let error_mv = (threshold - ideal)*1e3
-    let threshold_mv = threshold*1e3
-    echo "flash_threshold_mv_$set$j = $&threshold_mv"
-    if abs(error_mv) > worst_$set
-      let worst_$set = abs(error_mv)
-    end
-    let k = k + 1
-  end
-  if worst_$set > worst
-    let worst = worst_$set
-  end
-end
-echo "flash_threshold_error_cm_mid_mv = $&worst_m"
-echo "flash_threshold_error_cm_high_mv = $&worst_h"
-echo "flash_threshold_error_cm_low_mv = $&worst_l"
-echo "flash_threshold_error_mv = $&worst"
-
-* TRIM THRESHOLDS
-* Segments in the order SGN 0 and 1 at VCM 0.9 V, 0.92 V and 0.88 V.
-let trim_threshold = vector(6)
-let vdiff = v(inp) - v(inn)
-let k = 0
-foreach j 0 1 2 3 4 5
-  let t_start = t_first + k*seg
-  let t_stop = t_start + seg
-  meas tran t_trip_$j when v(qtrim)=vhd fall=1 from=$&t_start to=$&t_stop
-  let n_flip = floor((t_trip_$j - 55n)/per)
-  let t_hit = n_flip*per + 54.5n
-  let t_miss = t_hit - per
-  if t_miss < t_start
-    echo "error: trim comparator read 0 at the first strobe of segment $j"
-    quit 1
-  end
-  meas tran v_hit_$j find vdiff at=$&t_hit
-  meas tran v_miss_$j find vdiff at=$&t_miss
-  let trim_threshold[k] = (v_hit_$j + v_miss_$j)/2*1e3
-  let k = k + 1
-end
-let plus_mv = trim_threshold[0]
-let minus_mv = trim_threshold[1]
-let tap_mv = vtap_avg*1e3
-let plus_error = plus_mv - tap_mv
-let minus_error = minus_mv + tap_mv
-let trim_offset = (plus_mv + minus_mv)/2
-let trim_gain_error = (plus_mv - minus_mv)/2 - tap_mv
-let shift = vector(4)
-let shift[0] = trim_threshold[2] - plus_mv
-let shift[1] = trim_threshold[3] - minus_mv
-let shift[2] = trim_threshold[4] - plus_mv
-let shift[3] = trim_threshold[5] - minus_mv
-let worst_shift = vecmax(abs(shift))
-echo "trim_tap_difference_mv = $&tap_mv"
-echo "trim_threshold_plus_mv = $&plus_mv"
-echo "trim_threshold_minus_mv = $&minus_mv"
-echo "trim_threshold_plus_error_mv = $&plus_error"
-echo "trim_threshold_minus_error_mv = $&minus_error"
-echo "trim_offset_mv = $&trim_offset"
-echo "trim_magnitude_error_mv = $&trim_gain_error"
-echo "trim_cm_shift_mv = $&worst_shift"
 
 * DECISION TIME
 let delays = vector(4)
@@ -287,11 +238,11 @@ echo "decision_ns = $&decision"
 
 * KICKBACK
 * Mid-ramp cycles at the lowest and highest thresholds, where six comparators decide alike.
+let per = 195.3125n
+let xdiff = v(xp) - v(xn)
 let xerr = abs(xdiff - (v(xp_src) - v(xn_src)))
-let tap_ref = 0
-let k = 0
 foreach j 0 6
-  let n_cycle = floor(t_first/per) + 1 + $j*33 + 16
+  let n_cycle = 3 + $j*13 + 6
   let t_kick = n_cycle*per + 32.4n
   let t_end = n_cycle*per + 95n
   meas tran kick_peak_$j max xerr from=$&t_kick to=$&t_end
@@ -319,8 +270,8 @@ echo "kickback_residual_uv = $&kick_residual"
 echo "tap_kickback_peak_mv = $&tap_peak"
 echo "tap_kickback_residual_uv = $&tap_residual"
 
-let terr = abs(vdiff - (v(inp_src) - v(inn_src)))
-let n_cycle = floor(t_first/per) + 1 + 16
+let terr = abs(v(inp_mid) - v(inn_mid) - (v(inp_mid_src) - v(inn_mid_src)))
+let n_cycle = 3 + 20
 let t_kick = n_cycle*per + 55.4n
 let t_end = n_cycle*per + 95n
 meas tran trim_kick_peak max terr from=$&t_kick to=$&t_end
@@ -331,12 +282,31 @@ echo "trim_kickback_peak_mv = $&trim_kick_peak_mv"
 echo "trim_kickback_residual_uv = $&trim_kick_residual_uv"
 
 * CURRENT
-meas tran i_flash avg vdda_flash#branch from=1u to=45u
-meas tran i_trim avg vdda_trim#branch from=1u to=45u
+meas tran i_flash avg vdda_flash#branch from=1u to=18u
+meas tran i_trim avg vdda_trim#branch from=1u to=18u
 let flash_ua = -i_flash*1e6
 let trim_ua = -i_trim*1e6
 echo "flash_current_ua = $&flash_ua"
 echo "trim_comparator_current_ua = $&trim_ua"
+
+* THRESHOLDS
+* The post script reads X and the latched outputs on a grid of 32 points a cycle, by the strobe
+* counts of the ramps above.
+linearize
+let p1 = v(p1)
+let x_mid = v(xp) - v(xn)
+let x_high = v(xp_hi) - v(xn_hi)
+let x_low = v(xp_lo) - v(xn_lo)
+let trim_mid = v(inp_mid) - v(inn_mid)
+let trim_high = v(inp_high) - v(inn_high)
+let trim_low = v(inp_low) - v(inn_low)
+let ladder = v(refp) - v(refn)
+let taps = v(t7) - v(t1)
+set wr_singlescale
+set wr_vecnames
+wrdata thresholds.txt p1 x_mid x_high x_low trim_mid trim_high trim_low ladder taps
++ thm0 thm1 thm2 thm3 thm4 thm5 thm6 thh0 thh1 thh2 thh3 thh4 thh5 thh6
++ thl0 thl1 thl2 thl3 thl4 thl5 thl6 q_mid q_high q_low
 .endc
 
 .end

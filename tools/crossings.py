@@ -166,8 +166,9 @@ def write_record(corners, lines, total, commits):
         "of the ranges in the other ways that the specification allows: slow transistors cold, fast "
         "transistors hot at the low supply, and resistors and capacitors at the opposite end from the "
         "transistors. Each block's shortest bench ran once at each "
-        f"crossing with `signoff sim {CONFIG} BENCH --corner NAME --samples 0`, on the schematics "
-        f"with estimated wire loads, by `make crossings` from commit {' and '.join(commits) or 'none'}. "
+        f"crossing with `signoff sim {CONFIG} BENCH --corner NAME --samples 0`, with the OTA and CMFB "
+        "extracted from their layout in build/layout and every other block on its schematic with "
+        f"estimated wire loads, by `make crossings` from commit {' and '.join(commits) or 'none'}. "
         "Each value, limit and verdict is the one that `signoff sim` printed for the row. A bench that "
         "did not run, or a row that signoff did not report, counts as missed. The whole-circuit "
         "benches (modulator, trim) were not run.",
