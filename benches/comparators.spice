@@ -6,7 +6,7 @@ Comparators: flash thresholds, trim comparator thresholds, decision time and kic
 .param per=195.3125n
 
 * xmu=0.4 damps the trapezoidal ringing that a 5 ns step leaves on the switched-capacitor
-* nodes. Without it X rang by 0.1 mV at the strobes. KLU is faster on this matrix.
+* nodes. Without it X rang by 0.1 mV where it is read before the strobe. KLU is faster here.
 .options klu xmu=0.4
 
 * SUPPLIES
@@ -46,9 +46,10 @@ r_strobe_trim strobe_trim_src strobe_trim 100
 
 * STEP CONTROL
 * A long step through the first nanoseconds of a regeneration can decide against the input, and
-* a uniform 0.5 ns limit doubles the CPU time. ngspice takes each corner of this source as a
-* breakpoint and restarts with short steps after it, so for 8 ns after each strobe edge the steps
-* stay below 0.4 ns, and the rest of the cycle keeps the 5 ns limit. It drives only its resistor.
+* a uniform 0.5 ns limit costs 1.4 to 1.8 times the CPU time. ngspice takes each corner of this
+* source as a breakpoint and restarts with short steps after it, so for 8 ns after each strobe
+* edge the steps stay below 0.4 ns, and the rest of the cycle keeps the 5 ns limit. It drives
+* only its resistor.
 vcomb comb 0 pwl(0.0000n 0 32.8000n 0.001 33.8000n 0 34.8000n 0.001 35.8000n 0 36.8000n 0.001
 + 37.8000n 0 38.8000n 0.001 39.8000n 0 40.8000n 0.001 55.8000n 0 56.8000n 0.001
 + 57.8000n 0 58.8000n 0.001 59.8000n 0 60.8000n 0.001 61.8000n 0 62.8000n 0.001

@@ -15,7 +15,7 @@ The OTA's finite gain makes each integrator leak by β ≈ (Cs/Cf)/A per cycle. 
 
 ## Results
 
-Figures come from a whole `signoff run` of both configurations on this landing's sources (commit ec9e667). The strobe checks were then moved to the solver's own points, and the modulator and trim benches were rerun with `signoff sim` at the four corners for those two rows, with every other figure of those benches unchanged. The OTA core and its CMFB are drawn and every bench simulates their Magic extraction. Every other block is the schematic with estimated wire loads, so signoff labels the rows "met on the schematic". The worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. No figure comes from the behavioural model yet.
+Figures come from a whole `signoff run` of both configurations on this landing's sources (commit ec9e667). The strobe checks were then moved to the solver's own points, and the modulator and trim benches were rerun with `signoff sim` at the four corners for those two rows, with every other figure of those benches unchanged. The comparators bench was then rebuilt, and its three rows come from `signoff sim` runs of the new bench at the four corners. The OTA core and its CMFB are drawn and every bench simulates their Magic extraction. Every other block is the schematic with estimated wire loads, so signoff labels the rows "met on the schematic". The worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. No figure comes from the behavioural model yet.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
@@ -37,9 +37,9 @@ Figures come from a whole `signoff run` of both configurations on this landing's
 | Flash outputs and trim latch changing while their strobe is low, modulator (own row) | 0 | 31 (ff_hot), 2 to 4 elsewhere | extracted OTA, schematic elsewhere | open |
 | V1 and trim latch changing while their strobe is low, trim bench (own row) | 0 | 0 at every corner | extracted OTA, schematic elsewhere | met |
 | Trim compares against the held INT1, beyond 5 mV (own rows) | 0 | 0 at every corner, both benches | extracted OTA, schematic elsewhere | met |
-| Comparator decision at 2 mV overdrive (own row) | ≤ 10 ns | 5.14 ns (ss_hot) | schematic | met |
-| Flash threshold error, X common mode on the ladder midpoint and ±50 mV (own row) | ≤ 10 mV | 3.54 mV (ss_cold) | schematic | met |
-| Trim comparator shift with VCM ±20 mV (own row) | ≤ 2 mV | 1.09 mV (ff_hot) | schematic | met |
+| Comparator decision at 2 mV overdrive (own row) | ≤ 10 ns | 5.12 ns (ss_hot) | schematic | met |
+| Flash threshold error, X common mode on the ladder midpoint and ±50 mV (own row) | ≤ 10 mV | 3.39 mV (ss_cold) | schematic | met |
+| Trim comparator shift with VCM ±20 mV (own row) | ≤ 2 mV | 0.3 mV (ss_cold), 0 elsewhere | schematic | met |
 | Clock non-overlap (own row) | ≥ 2 ns | 2.33 ns (ff_hot) | schematic | met |
 | Bias start-up fault (planted, start-up devices removed) | startup row fails | caught | schematic | met |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | met |
@@ -50,7 +50,9 @@ In the tt modulator bench the 1-bit output reads 65.3 dB, Y without trim 64.0 dB
 
 The whole-circuit benches run at a 2 ns time-step limit with reltol 1e-3, xmu 0.4 and rshunt 1 TΩ. `make convergence` (doc/convergence.md) reran the trim bench and the first 200 cycles of the modulator bench at a 0.5 ns limit at tt, ss_cold and ff_hot, from the whole sign-off run above. At tt and ss_cold the counts agree within one. At ff_hot they differ by up to three counts (N- 28 and 29 against 26), which stays open. The review's trim cases R3 (VCM 20 mV off the ladder midpoint) and R9 (a DC input of ±0.5 Vref) count exactly as the nominal trim at tt (doc/review_runs.md).
 
-`make crossings` runs each block's shortest bench, outside CI, at four corners where the supply, temperature and process ranges cross (tools/crossings.toml), and writes every figure, misses included, to doc/crossings.md. It was run on the schematic OTA, before the layout: 35 of 36 figures met, and the trim comparator's common-mode shift read 2.18 mV against 2 mV with ff devices and high passives at 1.98 V, 85 C.
+`make crossings` runs each block's shortest bench, outside CI, at four corners where the supply, temperature and process ranges cross (tools/crossings.toml), and writes every figure, misses included, to doc/crossings.md. Its last run, with the extracted OTA and CMFB and the rebuilt comparators bench, met all 36 figures. The trim comparator's common-mode shift with ff devices and high passives at 1.98 V, 85 C, which read 2.18 mV against 2 mV at the old bench's 5 ns step, now reads 0.3 mV, one step of its ramp.
+
+The comparators bench runs 94 cycles. Each flash threshold gets 13 strobes 1 mV apart and each trim comparator case 41 strobes 0.3 mV apart, with the three VCM cases side by side, and the steps are held under 0.4 ns only for 8 ns after each strobe. It takes 2.5 to 3.5 CPU-minutes a corner, against 14 to 16 for the old 234-cycle bench. Against uniform 0.5 ns reruns no trip point moved by more than one strobe (doc/failures.md).
 
 signoff/pending lists every open item with its reason and best figure. The failures met on the way are in doc/failures.md, and the review of the plan in doc/design_review.rst.
 

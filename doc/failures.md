@@ -14,7 +14,8 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 
 - **State-dependent latch load.** A NAND latch driven straight from the StrongARM outputs loaded them according to the stored state, and a 2 mV overdrive lost to the previous decision. Buffer inverters now drive a NOR latch.
 - **Kickback at the outer thresholds.** With a clocked tail the outer trip points were off by more than 15 mV without tap decoupling, and matching tap capacitance to the X node was fragile. A standing triode tail, cascodes and about 1 pF on each outer tap leave at most 2 mV.
-- **Timestep error in the comparator bench.** The default reltol let the timestep skip the regeneration and gave a false -12 mV trip point. The comparator bench runs at reltol = 1e-4 with a 5 ns step limit.
+- **Timestep error in the comparator bench.** The default reltol let the timestep skip the regeneration and gave a false -12 mV trip point. The comparator bench then ran at reltol = 1e-4 with a 5 ns step limit.
+- **Trip points that followed the step limit.** At that setting `make crossings` read a trim comparator shift of 2.18 mV against the 2 mV row at ff, 1.98 V, 85 C with high passives, and a copy of the bench read 0.0001 mV there at a 0.5 ns limit. In scratch runs of a shorter bench at ff, 1.98 V, 85 C and a 5 ns limit with reltol 1e-3, the trim decisions changed up to nine times along one ramp with Gear integration, because a long step through the first nanoseconds of a regeneration can decide against the input. With the trapezoidal rule X also rang by about 0.1 mV where the bench reads it before the strobe. The comparators bench now keeps reltol 1e-3 and the 5 ns limit, sets xmu=0.4, and holds the steps under 0.4 ns for 8 ns after each strobe edge with a source of repeated breakpoints, at about a fifth of the old CPU time. It reads each trip point from every decision along its ramp and stops when they change more than once. We compared it with uniform 0.5 ns reruns of the same decks at tt, ss_cold, ff_hot and fast_passives_high. No trip point moved by more than one strobe, which is 1 mV for the flash and 0.3 mV for the trim comparator. One to six of the 21 flash trip points moved at tt, ss_cold and ff_hot, and four of the six trim trip points at fast_passives_high, where the shift read 0.3 mV against 0. Each of them sits on a strobe whose input both runs read within 0.3 µV of each other but decided differently, so it lies on that ramp step, and in the scratch runs two 0.5 ns runs with different integration methods also disagreed on such steps.
 - **Narrow φ1 switches in the trim front end.** Different impedances at 0.71 and 1.09 V turned common-mode kickback into a ±2.8 mV offset that follows SGN. Wide balanced transmission gates fixed it.
 - **VCM reset switch cut off.** A lone lvt NMOS at 0.9 V is turned off by body effect at ss, 1.62 V, -40 C, and after an SGN change the gates stayed 0.35 V off VCM. Transmission gates fixed it.
 - **Offset close to the limit.** The outer comparators had σ = 9.8 mV with 4/0.5 inputs. Inputs of 6/0.6 and a larger latch gave 6.8 mV at tt.
@@ -67,7 +68,3 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 
 - **Latched outputs turning over a step before their strobe.** With rshunt, the first 135 cycles of the ff_hot modulator bench (schematic OTA) still showed two flash latches turning over one solver step before STRB rose, with set and reset low, after which the real decision followed. The 0.5 ns limit showed none in the same window, with or without rshunt. We tried, over the same window: a 1 ns limit (1.29 times the CPU, one trim latch change before STRT), chgtol=1e-15 (1.4 times, one V1 change), Gear integration (1.6 times, more than 20 changes), itl4=100 and bypass=0 (no change). The 0.5 ns limit costs 1.6 times the CPU, which would take CI past 60 minutes.
 - **Trim counts at ff_hot depend on the step.** At ff_hot the trim bench counts N+ 27, N- 28 at the 2 ns limit, 27 and 25 at 1 ns and 26 and 26 at 0.5 ns, and the first 200 modulator cycles count N- 29 against 26 at 0.5 ns. Near the stop INT1 moves about 4 mV a cycle, so a trim decision a few millivolts off moves a count, and at ff_hot the 2 ns step crosses the STRT edge and the regeneration in one step. tt and ss_cold agree within one count. trim_error stays within its row (4.8 % at ff_hot), but the convergence check does not pass there.
-
-## Open at the crossings
-
-- **Trim comparator common-mode shift at ff, 1.98 V, 85 C with high resistors and capacitors.** `make crossings` read 2.18 mV against the 2 mV row at fast_passives_high. The plus threshold moved from 373.7 to 375.5 mV with VCM 20 mV low, and the minus threshold did not move. The comparators bench finds each trip point on a ramp of 0.36 mV a cycle, at a 5 ns step limit. A scratch copy of the bench with the trim comparator alone, run with `signoff sim` at that crossing and not kept in the project, gave 1.82 mV at 5 ns, 1.82 mV at a 1 ns limit, 1.09 mV at 2 ns, and 0.0001 mV at both 0.5 ns and 0.25 ns, where all six trip points fall on the same ramp step. At ff_hot the same copy gave 1.09 mV at 5 ns, as CI does, and 0.0001 mV at 0.5 ns. The gate difference sampled at the strobe differs by less than 2 µV between the six segments. The shift is therefore an artefact of the bench's step limit, not of the circuit. Doubling the phase 1 input switches left it at 2.18 mV at 5 ns. The comparators bench and the trim comparator are unchanged, so the miss stays listed until the bench runs the trim comparator at a 0.5 ns limit or finer.
