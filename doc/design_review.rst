@@ -179,15 +179,15 @@ this landing.
      - At a 50 ns time-step limit the whole-circuit benches stepped over comparator decisions:
        the trim comparator decided 0 with +78 mV on its gates, and V1 changed inside φ2.
      - S
-     - Both whole-circuit benches run at a 2 ns limit with rshunt=1e12, which stopped held
-       latches turning over between solver points (doc/failures.md). The planned strobe gating
-       of the latch is dropped, since no resolved run showed a latch fault.
+     - Both whole-circuit benches run at a uniform 0.5 ns limit with rshunt=1e12. Coarser
+       limits, and the cheaper settings tried in their place, let held latches turn over just
+       before their strobe or counted the trim late at ff_hot (doc/failures.md). The planned
+       strobe gating of the latch is dropped, since no resolved run showed a latch fault.
      - tools/convergence.py (make convergence), recorded in doc/convergence.md: the trim bench
-       and the first 200 cycles of the modulator bench rerun at a 0.5 ns limit at tt, ss_cold
-       and ff_hot, with counts, wrong flash codes and flash or trim latches changing while their
+       and the first 200 cycles of the modulator bench rerun at a 0.25 ns limit at tt and
+       ff_hot, with counts, wrong flash codes and flash or trim latches changing while their
        strobe is low. Own rows at max 0 in both benches at every corner: strobe_low_modulator,
-       strobe_low_trim, trim_decisions_modulator and trim_decisions_trim. A few flash latches
-       still turn over a step before their strobe at ff_hot (strobe_low_modulator, pending).
+       strobe_low_trim, trim_decisions_modulator and trim_decisions_trim.
    * - L2
      - Flash thresholds move with the common mode of X against the ladder midpoint.
      - S
@@ -288,9 +288,13 @@ of this landing, and a finding whose fix is planned but not built is not covered
      - The whole run costs about 356 CPU-minutes, about 180 minutes on two cores against
        CI's 120-minute limit.
      - S
-     - In progress: the whole run within 180 CPU-minutes, with a shorter comparators bench,
-       shorter trim runs and fine steps only in a window after each strobe.
-     - Not covered yet.
+     - The comparators bench runs 94 cycles instead of 234 at reltol 1e-3, with short steps
+       forced only after each strobe, and the trim bench 140 cycles with a 32-cycle fit of β.
+       Resolving every decision took the whole-circuit benches to a uniform 0.5 ns limit,
+       which costs more than the cuts save, and no cheaper setting resolved them
+       (doc/failures.md). Not met: ci_cpu in signoff/pending.
+     - The CPU total that .ci/run prints for the sign-off runs and for the whole CI, and the
+       profile in doc/profile.md.
    * - D-minor
      - The trim bench's flash loads were three front ends at m=2, which ngspice can drop on a
        subcircuit of the project's own and which share one mismatch draw.

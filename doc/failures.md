@@ -66,8 +66,23 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 
 - **Trim-decision check blind to a late count.** The check counted a trim compare as wrong only beyond 5 mV of the taps, while INT1 moves about 4 mV a cycle near them, so the ff_hot trim bench at the 2 ns limit counted 27 and 28 (26 and 26 at 0.5 ns) with no error. In eight resolved trim runs (the four corners at 0.5 ns, tt, ss_cold and ss_hot at 2 ns with the same counts, and the earlier tt run) the comparator tripped between 1.43 mV below and 0.50 mV above the tap on the held INT1. The capture grid accounts for under 0.03 mV of that. The check now takes the trip at 0.5 mV below the tap with a 1.4 mV margin, under half of INT1's 4.0 to 4.3 mV step, and reads 2 on that ff_hot run and 0 on the resolved ones. Mismatch samples keep a 25 mV margin for the comparator's own offset.
 
-## Open on the whole circuit
+## Decisions and the time step
 
-- **Latched outputs turning over a step before their strobe.** With rshunt, the first 135 cycles of the ff_hot modulator bench (schematic OTA) still showed two flash latches turning over one solver step before STRB rose, with set and reset low, after which the real decision followed. The 0.5 ns limit showed none in the same window, with or without rshunt. We tried, over the same window: a 1 ns limit (1.29 times the CPU, one trim latch change before STRT), chgtol=1e-15 (1.4 times, one V1 change), Gear integration (1.6 times, more than 20 changes), itl4=100 and bypass=0 (no change). The 0.5 ns limit costs 1.6 times the CPU, which would take CI past 60 minutes.
-- **Trim counts at ff_hot depend on the step.** At ff_hot the trim bench with the earlier flash loads counts N+ 27, N- 28 at the 2 ns limit, 27 and 25 at 1 ns and 26 and 26 at 0.5 ns, and the first 200 modulator cycles count N- 29 against 26 at 0.5 ns. Near the stop INT1 moves about 4 mV a cycle, so a trim decision a few millivolts off moves a count, and at ff_hot the 2 ns step crosses the STRT edge and the regeneration in one step. tt and ss_cold agree within one count. trim_error stays within its row (4.8 % at ff_hot), but the convergence check does not pass there.
-- **INT1 loses charge at ff_hot with the 2 ns limit.** Once the trim bench's six flash front ends were repeated instead of three at m=2, the ff_hot trim bench at the 2 ns limit lost about 8 mV more of INT1 in each φ2 from cycle 33 on, and INT1 later grew for tens of cycles of the minus discharge. The summing nodes followed the output at the usual gain, so the charge on Cf itself was lost. The counts were N+ 17 and N- 105, the trim ended too late for the 64-cycle fit, and the bench gave no figures at ff_hot. The same deck at a 0.5 ns limit counts 26 and 26 with β̂ 1.46 % from the fitted β, and tt, ss_cold and ss_hot count the same at 2 ns and 0.5 ns. The 2 ns limit was already marginal at ff_hot, so a small netlist change moves it. This stays open until the whole-circuit benches resolve ff_hot.
+- **Latched outputs turning over a step before their strobe.** At a 2 ns limit held flash latches, and once the trim latch, turned over one or two solver steps before their strobe rose, with set and reset low (31 times in 1150 ff_hot cycles, 2 to 4 at the other corners), after which the real decision followed. Each one lies on the first solver point after a step cut near the strobe edge. The strobe chain's nodes and the latches hold a few fC, below the truncation-error control's charge floor (chgtol, 10 fC), so the solver takes the start of the strobe edge in a long step, and Newton lands the bistable latch on its other side. Only the uniform 0.5 ns limit has shown none (0 in 1150 cycles at tt and at ff_hot before this landing, 0 in the whole runs of this one).
+- **Trim counts at ff_hot depend on the step.** Near the stop INT1 moves about 4 mV a cycle and lies within 1 mV of its tap at ff_hot. At the 2 ns limit the trim comparator decided against the held INT1 by 3.0 to 3.5 mV there, so each count ran one compare late (27 and 28 against 26 and 26 at 0.5 ns). With the trim bench's six front ends repeated, the same 2 ns deck also lost charge from Cf in φ2 and counted 17 and 105. Every corner at 0.5 ns counts exactly as at 0.25 ns (doc/convergence.md).
+- **Step settings tried before the uniform 0.5 ns limit.** Each was run on the ff_hot trim bench (the late count) and on the first 200 cycles of the ff_hot modulator bench (5 turn-overs at 2 ns, 287 to 298 CPU-s), with the 0.5 ns run (471 CPU-s, no turn-over, 26 and 26) as reference. None resolved both at a lower cost:
+
+| Setting | ff_hot trim counts | Turn-overs, first 200 modulator cycles | CPU against 2 ns |
+|---|---|---|---|
+| Breakpoint combs every 0.5 ns over 8 ns after each strobe, 2 ns elsewhere | 26, 26 | not run | 1.8 times (trim) |
+| Truncation-error governor: a 1 pF load driven with a gated 500 MHz sine in a window after each strobe | 26, 26 | 7 in the 180 trim cycles | 1.8 times (trim) |
+| The same at 1 GHz | 26, 25 | 7 in the 180 trim cycles | 2.5 times (trim) |
+| 1 pF sense loads that copy the strobe chain nodes | 27, 28 (24, 43 with six front ends) | 0 in 200, then 213 in 600 cycles | 1.0 times |
+| chgtol 1e-16 | 26, 25 with one turn-over | 0 | 1.6 times |
+| chgtol 1e-16 with a 4 ns limit | not run | 1 | 1.5 times |
+| Sparse instead of KLU | 27, 28 | 4 | 1.4 times |
+| itl4 4 and 6 | not run | 5 | 1.0 times |
+| bypass=1 at the 0.5 ns limit | 27, 27, and β fitted 4.4 % low | not run | 0.87 times the 0.5 ns run |
+| Uniform 0.5 ns limit | 26, 26 | 0 | 1.6 times |
+
+The runs were made on copies of the generated decks outside the project, with ngspice alone and other runs sharing the machine, so the CPU ratios are good to about 20 %. A governor or a sense load is a bench-only B source that reads a node and loads nothing in the IP. Both change where the solver cuts its steps, and neither kept the latches from turning over.
