@@ -74,6 +74,8 @@ The whole circuit has 611 MOSFETs, and the sequencer runs in Icarus through ngsp
 
 The clean-clone CI run (`.ci/run`) of commit e36a727, with the same circuits, benches and figures as this landing, took 44.4 minutes on 8 cores and ended SIGNOFF OPEN for the modulator and SIGNOFF PASS for the OTA. That is within the 60-minute bound but over the 30-minute aim, which is an open item. The drawn OTA and CMFB made it about 7 minutes longer than the previous landing's 37.3 minutes. The 34 trim runs start first, and the four modulator runs then take most of the time on their own.
 
+Where the benches spend their CPU time, and the solver and bench settings tried against it, are in the notes on the simulation cost of the whole-circuit benches. None of them cut the cost without moving a decision, so the benches keep their settings.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -86,4 +88,4 @@ The clean-clone CI run (`.ci/run`) of commit e36a727, with the same circuits, be
 | tools/ | post-processing scripts that the benches call |
 | signoff/ | sign-off configuration, locked limits and the open items |
 | tests/ | tests of the measurements, the RTL testbench and planted faults |
-| doc/ | datasheet, design review table and design failures |
+| doc/ | datasheet, design review table, design failures and the simulation cost of the whole-circuit benches |

@@ -63,6 +63,8 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 - **Strobe-low checks missed the trim latch.** The trim figures looked at V1 and the flash outputs only, so seeds 8 and 22 showed up only as a wrong count. Both whole-circuit benches now capture q_raw and count its changes while STRT is low, from its first strobe on.
 - **Strobe-low check on interpolated points.** Most changes that the grid check found in the tt and ss_cold modulator runs were decisions taken in the same 2 ns solver step as the strobe edge. On the 6.1 ns capture grid, interpolation put the output's crossing and the strobe's crossing at the same instant, and rounding decided the order. The benches now also write the strobes and latches on the solver's own points (latches.txt), and the check is made there. That removed those cases, and it also found the turn-overs one or two solver steps before a strobe that the grid had hidden inside its interval (4 at tt, 2 at ss_cold, 2 at ss_hot and 31 at ff_hot over 1150 cycles).
 
+- **Device bypass slowed INT1's discharge.** With `.options bypass=1` the whole-circuit benches ran about 22 % faster at the same timepoints, but at a 0.5 ns limit INT1 decayed slowly enough to add a trim count in both benches at tt and ff_hot, and at 2 ns V1 sat at 0.13 V through its strobe in two reset cycles of the ff_hot trim bench. Bypass reuses a device's last evaluation while its terminal voltages move by less than reltol·|V| + vntol, about 1 mV here, which is the likely source of the integrator's error. The benches keep bypass off (Simulation cost of the whole-circuit benches, Combined setting).
+
 ## Open on the whole circuit
 
 - **Latched outputs turning over a step before their strobe.** With rshunt, the first 135 cycles of the ff_hot modulator bench (schematic OTA) still showed two flash latches turning over one solver step before STRB rose, with set and reset low, after which the real decision followed. The 0.5 ns limit showed none in the same window, with or without rshunt. We tried, over the same window: a 1 ns limit (1.29 times the CPU, one trim latch change before STRT), chgtol=1e-15 (1.4 times, one V1 change), Gear integration (1.6 times, more than 20 changes), itl4=100 and bypass=0 (no change). The 0.5 ns limit costs 1.6 times the CPU, which would take CI past 60 minutes.
