@@ -65,6 +65,7 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 - **Strobe-low check on interpolated points.** Most changes that the grid check found in the tt and ss_cold modulator runs were decisions taken in the same 2 ns solver step as the strobe edge. On the 6.1 ns capture grid, interpolation put the output's crossing and the strobe's crossing at the same instant, and rounding decided the order. The benches now also write the strobes and latches on the solver's own points (latches.txt), and the check is made there. That removed those cases, and it also found the turn-overs one or two solver steps before a strobe that the grid had hidden inside its interval (4 at tt, 2 at ss_cold, 2 at ss_hot and 31 at ff_hot over 1150 cycles).
 
 - **Trim-decision check blind to a late count.** The check counted a trim compare as wrong only beyond 5 mV of the taps, while INT1 moves about 4 mV a cycle near them, so the ff_hot trim bench at the 2 ns limit counted 27 and 28 (26 and 26 at 0.5 ns) with no error. In eight resolved trim runs (the four corners at 0.5 ns, tt, ss_cold and ss_hot at 2 ns with the same counts, and the earlier tt run) the comparator tripped between 1.43 mV below and 0.50 mV above the tap on the held INT1. The capture grid accounts for under 0.03 mV of that. The check now takes the trip at 0.5 mV below the tap with a 1.4 mV margin, under half of INT1's 4.0 to 4.3 mV step, and reads 2 on that ff_hot run and 0 on the resolved ones. Mismatch samples keep a 25 mV margin for the comparator's own offset.
+- **Device bypass slowed INT1's discharge.** With `.options bypass=1` the whole-circuit benches ran about 22 % faster at the same timepoints, but at a 0.5 ns limit INT1 decayed slowly enough to add a trim count in both benches at tt and ff_hot, and at 2 ns V1 sat at 0.13 V through its strobe in two reset cycles of the ff_hot trim bench. Bypass reuses a device's last evaluation while its terminal voltages move by less than reltol·|V| + vntol, about 1 mV here, which is the likely source of the integrator's error. The benches keep bypass off (Simulation cost of the whole-circuit benches, Combined setting).
 
 ## Decisions and the time step
 
