@@ -10,6 +10,10 @@ both runs.
 
 | bench | corner | cycles | setting | N+ | N- | wrong codes | strobe-low changes | CPU s | agree |
 |---|---|---|---|---|---|---|---|---|---|
+| modulator | ff_hot | 199 | 0.25 ns limit | 26 | 26 | 0 | 0 | 662 | yes |
+| modulator | ff_hot | 199 | bench setting, 0.5 ns limit | 26 | 26 | 0 | 0 | not timed | yes |
+| modulator | tt | 199 | 0.25 ns limit | 26 | 26 | 0 | 0 | 720 | yes |
+| modulator | tt | 199 | bench setting, 0.5 ns limit | 26 | 26 | 0 | 0 | not timed | yes |
 | trim | ff_hot | 139 | 0.25 ns limit | 26 | 26 | 0 | 0 | 433 | yes |
 | trim | ff_hot | 139 | bench setting, 0.5 ns limit | 26 | 26 | 0 | 0 | not timed | yes |
 | trim | tt | 139 | 0.25 ns limit | 26 | 26 | 0 | 0 | 441 | yes |

@@ -21,7 +21,7 @@ The modulator converts a differential audio-band input around VCM into a 1-bit s
 
 ## Performance
 
-Figures are from the runs that the README names, as the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C). The OTA core and its CMFB are simulated from their extracted layout, and every other block from its schematic with estimated wire loads. The whole-circuit SNDR figures come from a 1024-cycle record with a Hann window. The model bench is not built yet, so no model figure is given.
+Figures are from the runs that the README names, as the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C). The OTA core and its CMFB are simulated from their extracted layout, and every other block from its schematic with estimated wire loads. The whole-circuit SNDR figures come from a 1024-cycle record with a Hann window. The model bench is not built yet, so no model figure is given. The one mismatch seed outside 3.5 % read 16.1 %, after the trim latch turned over in the simulator at a clock edge (doc/failures.md).
 
 | Parameter | Condition | Value | Trim |
 |---|---|---|---|
@@ -29,14 +29,14 @@ Figures are from the runs that the README names, as the worst of the four corner
 | Integrator settling to 0.1 % | 0.5 V differential step | 46.9 ns or less | not applicable |
 | Phase margin, differential and CMFB | lowest of φ1 and φ2 | 70.1° and 94.3° or more | not applicable |
 | Start-up of bias and CMFB | after the supply ramp | 4.2 µs or less | not applicable |
-| Analog supply power | tt, normal operation | 0.380 mW | not applicable |
-| SNDR of Y, -10 dBFS | tt | 67.4 dB | after the on-chip trim |
-| SNDR of Y, -10 dBFS | every corner | 67.4 dB or more | after the on-chip trim |
-| SNDR of Y, -10 dBFS | tt, β̂ = 0 | 64.0 dB | before trim |
-| SNDR of V1 alone, -10 dBFS | tt | 65.3 dB | not applicable |
-| Trim estimate against the fitted pole error | every corner | 2.7 to 5.2 % high | after trim |
-| Trim estimate, 30 mismatch seeds | ss, 1.62 V, -40 C | within 0.3 to 4.3 % | after trim |
-| Flash threshold error | X common mode on the ladder midpoint and ±50 mV | 3.5 mV or less | not applicable |
+| Analog supply power | tt, normal operation | 0.379 mW | not applicable |
+| SNDR of Y, -10 dBFS | tt | 67.9 dB | after the on-chip trim |
+| SNDR of Y, -10 dBFS | every corner | 66.4 dB or more | after the on-chip trim |
+| SNDR of Y, -10 dBFS | tt, β̂ = 0 | 64.1 dB | before trim |
+| SNDR of V1 alone, -10 dBFS | tt | 62.6 dB | not applicable |
+| Trim estimate against the fitted pole error | every corner | within 0.1 to 3.4 % | after trim |
+| Trim estimate, 30 mismatch seeds | ss, 1.62 V, -40 C | within 3.5 % in 29 of 30 seeds | after trim |
+| Flash threshold error | X common mode on the ladder midpoint and ±50 mV | 3.4 mV or less | not applicable |
 | Comparator decision time | 2 mV overdrive | 5.1 ns or less | not applicable |
 
 Both counters start from a preset of 4, which stands for the precharge falling about five cycles of decay short of Vref. The corrector uses β̂ = 0 whenever TRIM_FAIL is set.

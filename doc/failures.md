@@ -69,7 +69,7 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 
 ## Decisions and the time step
 
-- **Latched outputs turning over a step before their strobe.** At a 2 ns limit held flash latches, and once the trim latch, turned over one or two solver steps before their strobe rose, with set and reset low (31 times in 1150 ff_hot cycles, 2 to 4 at the other corners), after which the real decision followed. Each one lies on the first solver point after a step cut near the strobe edge. The strobe chain's nodes and the latches hold a few fC, below the truncation-error control's charge floor (chgtol, 10 fC), so the solver takes the start of the strobe edge in a long step, and Newton lands the bistable latch on its other side. Only the uniform 0.5 ns limit has shown none (0 in 1150 cycles at tt and at ff_hot before this landing, 0 in the whole runs of this one).
+- **Latched outputs turning over a step before their strobe.** At a 2 ns limit held flash latches, and once the trim latch, turned over one or two solver steps before their strobe rose, with set and reset low (31 times in 1150 ff_hot cycles, 2 to 4 at the other corners), after which the real decision followed. Each one lies on the first solver point after a step cut near the strobe edge. The strobe chain's nodes and the latches hold a few fC, below the truncation-error control's charge floor (chgtol, 10 fC), so the solver takes the start of the strobe edge in a long step, and Newton lands the bistable latch on its other side. Only the uniform 0.5 ns limit has shown none at the four corners: 0 in the 1130-cycle modulator runs and the 140-cycle trim runs of this landing (`signoff sim` at tt, ss_cold, ss_hot and ff_hot).
 - **Trim counts at ff_hot depend on the step.** Near the stop INT1 moves about 4 mV a cycle and lies within 1 mV of its tap at ff_hot. At the 2 ns limit the trim comparator decided against the held INT1 by 3.0 to 3.5 mV there, so each count ran one compare late (27 and 28 against 26 and 26 at 0.5 ns). With the trim bench's six front ends repeated, the same 2 ns deck also lost charge from Cf in φ2 and counted 17 and 105. Every corner at 0.5 ns counts exactly as at 0.25 ns (doc/convergence.md).
 - **Step settings tried before the uniform 0.5 ns limit.** Each was run on the ff_hot trim bench (the late count) and on the first 200 cycles of the ff_hot modulator bench (5 turn-overs at 2 ns, 287 to 298 CPU-s), with the 0.5 ns run (471 CPU-s, no turn-over, 26 and 26) as reference. None resolved both at a lower cost:
 
@@ -87,3 +87,5 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 | Uniform 0.5 ns limit | 26, 26 | 0 | 1.6 times |
 
 The runs were made on copies of the generated decks outside the project, with ngspice alone and other runs sharing the machine, so the CPU ratios are good to about 20 %. A governor or a sense load is a bench-only B source that reads a node and loads nothing in the IP. Both change where the solver cuts its steps, and neither kept the latches from turning over.
+
+- **Held latches in three mismatch seeds at 0.5 ns.** The 30-seed ss_cold trim run at the 0.5 ns limit still has latched outputs changing while their strobe is low in three seeds. In seed 6, V1 stayed at 0.13 V through its strobe in reset cycle 2, where INT2 is held at zero and the comparator sees no input, and settled when the strobe fell. In seed 20, the trim latch turned over 15 ns into cycle 45, at the clock edge and with STRT low, which stopped the minus count at 22 and put β̂ 16.1 % off the fitted β, the run's only trim_ok miss. In seed 27, V1 turned over at the start of phase 1 in 10 normal cycles, and each time the next strobe set it again. These are held latches turning over in the solver at the clock edges, as seeds 8 and 22 did at 2 ns before rshunt, and the cause is not traced further. trim_yield is met at 29 of 30 with the miss, and the seeds stay listed (strobe_low_seeds in signoff/pending).
