@@ -124,7 +124,7 @@ def test_changes_before_the_first_strobe_are_not_judged():
 TAPS = 0.373
 BETA = 0.011
 COUNT = 22
-DATA = Path(__file__).parent / "data"
+DATA = Path(__file__).parent / "cases"
 
 
 def trim(betas=(BETA, BETA), late=(0, 0), early=(0, 0)):
