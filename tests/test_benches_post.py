@@ -1,27 +1,9 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 import synthetic_capture
 from analysis import capture, trim
-
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def run_post(script, folder, seed=""):
-    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "PATH": "/usr/bin:/bin"}
-    if seed is not None:
-        environment["SIGNOFF_SEED"] = seed
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / script)], env=environment,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr
+from post_script import run_post
 
 
 def beta_for(count_plus, count_minus):

@@ -1,11 +1,8 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from post_script import run_post
+
 SUPPLY = 1.8
 POINTS = 32
 CYCLES = 96
@@ -62,15 +59,7 @@ def record(path, flash_offsets=None, trim_offsets=None):
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "post_comparators.py")],
-                            env={"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(SUPPLY),
-                                 "PATH": "/usr/bin:/bin"},
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_post("post_comparators.py", folder, seed=None, supply=SUPPLY)
 
 
 def test_known_trip_points(tmp_path):
