@@ -38,7 +38,7 @@ M (minor).
        two counts with opposite signs.
      - comparators bench (trim_cm_shift_mv with VCM 20 mV above and below the ladder midpoint);
        make review-runs, the whole-circuit trim with VCM 20 mV above and below the midpoint at
-       tt (doc/review_runs.md)
+       tt and the 0.5 ns step limit, decisions resolved (doc/review_runs.md)
    * - R4
      - A rectangular window reads the unshaped first samples of Y as flat noise, about 35 dB at
        1024 cycles.
@@ -78,7 +78,8 @@ M (minor).
        shorted to VCM in trim (SEN1 = 0). Count registers and the valid bit belong to the
        corrector.
      - RTL testbench (low and saturated counts); make review-runs, the whole-circuit trim with
-       a DC input of ±0.5 Vref at tt (doc/review_runs.md); corrector not built yet (pending)
+       a DC input of ±0.5 Vref at tt and the 0.5 ns step limit, decisions resolved
+       (doc/review_runs.md); corrector not built yet (pending)
    * - C1
      - Chopping every cycle moves each OTA gate charge between the summing nodes, adding a
        decay that normal operation lacks (about 26 % at A = 40 with 50 fF of gate).
