@@ -88,4 +88,4 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 
 The runs were made on copies of the generated decks outside the project, with ngspice alone and other runs sharing the machine, so the CPU ratios are good to about 20 %. A governor or a sense load is a bench-only B source that reads a node and loads nothing in the IP. Both change where the solver cuts its steps, and neither kept the latches from turning over.
 
-- **Held latches in three mismatch seeds at 0.5 ns.** The 30-seed ss_cold trim run at the 0.5 ns limit still has latched outputs changing while their strobe is low in three seeds. In seed 6, V1 stayed at 0.13 V through its strobe in reset cycle 2, where INT2 is held at zero and the comparator sees no input, and settled when the strobe fell. In seed 20, the trim latch turned over 15 ns into cycle 45, at the clock edge and with STRT low, which stopped the minus count at 22 and put β̂ 16.1 % off the fitted β, the run's only trim_ok miss. In seed 27, V1 turned over at the start of phase 1 in 10 normal cycles, and each time the next strobe set it again. These are held latches turning over in the solver at the clock edges, as seeds 8 and 22 did at 2 ns before rshunt, and the cause is not traced further. trim_yield is met at 29 of 30 with the miss, and the seeds stay listed (strobe_low_seeds in signoff/pending).
+- **Held latches in three mismatch seeds at 0.5 ns.** The 30-seed ss_cold trim run at the 0.5 ns limit still has latched outputs changing while their strobe is low in three seeds. In seed 6, V1 stayed at 0.13 V through its strobe in reset cycle 2, where INT2 is held at zero and the comparator sees no input, and settled when the strobe fell. In seed 20, the trim latch turned over 15 ns into cycle 45, at the clock edge and with STRT low, which stopped the minus count at 22 and put β̂ 16.1 % off the fitted β, the run's only trim_ok miss. In seed 27, V1 turned over at the start of phase 1 in 10 normal cycles, and each time the next strobe set it again. These are held latches turning over in the solver at the clock edges, as seeds 8 and 22 did at 2 ns before rshunt. The three decks were rerun with ngspice alone at a uniform 0.25 ns limit and nothing else changed: seed 6 over its first 12 cycles, seeds 20 and 27 over all 140. None had a latched output change while its strobe was low, and seed 20 counted 27 and 26 with β̂ 1.8 % off the fitted β (trim_ok 1), where the 0.5 ns run counted 25 and 22. A probe of seed 20 at 0.5 ns (the trim comparator's internal nodes over its first 46 cycles) shows the turn-over in the one 0.43 ns step that crosses the phase 1 edge, 15.3 ns into cycle 45: P1 goes from 0 to 1.26 V in that step, the StrongARM's regeneration nodes stay at 1.62 V and the latch's set and reset at 0 V, and the NOR latch goes from Q high to Q low with nothing driving it. The turn-overs in seeds 20 and 27 all sit at that edge. Copies of the trim latch's two outputs on 1 pF bench-only loads, which put their charge under the truncation-error control, moved seed 20's turn-over to cycle 46 and did not stop it. trim_yield is met at 29 of 30 with the miss, and the seeds stay listed (strobe_low_seeds in signoff/pending).
