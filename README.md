@@ -52,6 +52,8 @@ The whole-circuit benches run at a uniform 0.5 ns step limit with reltol 1e-3, x
 
 The trim-decision check takes the trim comparator's trip at 0.5 mV below the tap on the held INT1, within 1.4 mV either way, so a count one compare late or early fails it. Mismatch seeds keep a 25 mV margin for the comparator's own offset. The trim bench fits β over 32 cycles of normal operation, which reads 0.7 % above a 64-cycle fit of the same run at tt and at ff_hot, and runs 140 cycles instead of 180. Its six flash front ends that do not make V1 are now separate instances instead of three at m=2.
 
+`make review-runs` reruns the tt trim bench with the VCM pin 20 mV above and below the ladder midpoint (R3) and with a DC input of ±0.5 Vref (R9). At the 0.5 ns limit all four count 26 and 26, as the unchanged deck does, with β̂ 0.83 to 1.54 % off and no unresolved decision (doc/review_runs.md).
+
 `make crossings` runs each block's shortest bench, outside CI, at four corners where the supply, temperature and process ranges cross (tools/crossings.toml), and writes every figure, misses included, to doc/crossings.md. Its last run, with the extracted OTA and CMFB and the rebuilt comparators bench, met all 36 figures. The trim comparator's common-mode shift with ff devices and high passives at 1.98 V, 85 C, which read 2.18 mV against 2 mV at the old bench's 5 ns step, now reads 0.3 mV, one step of its ramp.
 
 The comparators bench runs 94 cycles. Each flash threshold gets 13 strobes 1 mV apart and each trim comparator case 41 strobes 0.3 mV apart, with the three VCM cases side by side, and the steps are held under 0.4 ns only for 8 ns after each strobe. It takes 2.5 to 3.5 CPU-minutes a corner, against 14 to 16 for the old 234-cycle bench. Against uniform 0.5 ns reruns no trip point moved by more than one strobe (doc/failures.md).
@@ -74,7 +76,7 @@ The second builds everything, runs the tests, runs the sign-off and prints the o
 
 ## Simulation time
 
-The whole circuit has 611 MOSFETs on the schematic, more with the drawn OTA's fingers and dummies, and the sequencer runs in Icarus through ngspice's d_cosim. At the 0.5 ns limit a modulator cycle costs about 2.5 CPU-s and a trim bench cycle about 1.7, about 70 % of it in device evaluation (doc/profile.md, with the solver settings tried against it). The 1130-cycle modulator bench is the longest run of CI, close to 50 CPU-minutes at each corner, and the 140-cycle trim bench runs 34 times. ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7.
+The tt modulator deck holds 697 MOSFET instances, the drawn OTA and CMFB extracted and the other blocks schematic, and the sequencer runs in Icarus through ngspice's d_cosim. At the 0.5 ns limit a modulator cycle costs about 2.5 CPU-s and a trim bench cycle about 1.7, about 70 % of it in device evaluation (doc/profile.md, with the solver settings tried against it). The 1130-cycle modulator bench is the longest run of CI, close to 50 CPU-minutes at each corner, and the 140-cycle trim bench runs 34 times. ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7.
 
 No clean-clone CI run of this landing was made before it was submitted, so its wall time and CPU total are not recorded here yet. The previous landing's clean-clone CI (commit e36a727) took 44.4 minutes on 8 cores at the 2 ns limit. By the profile this landing's sign-off run costs about 350 CPU-minutes, so on 8 cores it should take about an hour, most of it the four modulator runs.
 
