@@ -21,6 +21,15 @@ asequencer [clk_d rst_n_d trim_start_d trimcmp_d]
 * switched-capacitor gates from leaving the matrix badly conditioned between phases.
 * 1 pA moves a 150 fF gate by under 1 uV in a phase.
 .options xtrtol=7 klu xmu=0.4 rshunt=1e12
+
+* Phase 1 rises 3.4 to 5.6 ns after each clock edge (ff_hot to ss_cold). At the 0.5 ns limit one
+* step could cross the whole edge, and in three of the 30 ss_cold mismatch seeds a held latch
+* then turned over in that step. A repeating PWL on a node of its own, which loads nothing in
+* the IP, puts breakpoints just before the edge, where ngspice restarts with short steps
+* (doc/failures.md, "Decisions and the time step").
+.param p1_restart = {10n + (vdd < 1.7 ? 5n : 3n)}
+VRESTART restart 0 PWL(0 0 {p1_restart - 0.4n} 0 {p1_restart - 0.2n} 1 {p1_restart} 0 {period} 0) r=0
+RRESTART restart 0 1k
 .control
 set num_threads=1
 let period = 195.3125e-9
