@@ -182,8 +182,10 @@ this landing.
      - S
      - Both whole-circuit benches run at a uniform 0.5 ns limit with rshunt=1e12. Coarser
        limits, and the cheaper settings tried in their place, let held latches turn over just
-       before their strobe or counted the trim late at ff_hot (doc/failures.md). The planned
-       strobe gating of the latch is dropped, since no resolved run showed a latch fault.
+       before their strobe or counted the trim late at ff_hot (doc/failures.md). The trim bench
+       also puts breakpoints just before each phase 1 edge, which three ss_cold mismatch seeds
+       needed at 0.5 ns. The planned strobe gating of the latch is dropped, since no resolved
+       run showed a latch fault.
      - tools/convergence.py (make convergence), recorded in doc/convergence.md: the trim bench
        and the first 200 cycles of the modulator bench rerun at a 0.25 ns limit at tt and
        ff_hot, with counts, wrong flash codes and flash or trim latches changing while their
@@ -293,7 +295,8 @@ of this landing, and a finding whose fix is planned but not built is not covered
        forced only after each strobe, and the trim bench 140 cycles with a 32-cycle fit of β.
        Resolving every decision took the whole-circuit benches to a uniform 0.5 ns limit,
        which costs more than the cuts save, and no cheaper setting resolved them
-       (doc/failures.md). Not met: ci_cpu in signoff/pending.
+       (doc/failures.md). Not met: ci_cpu in signoff/pending (429.3 CPU-minutes in the
+       clean-clone CI of commit 90f3d42, with other runs sharing the machine).
      - The CPU total that .ci/run prints for the sign-off runs and for the whole CI, and the
        profile in doc/profile.md.
    * - D-minor

@@ -34,8 +34,8 @@ Figures are from the runs that the README names, as the worst of the four corner
 | SNDR of Y, -10 dBFS | every corner | 66.4 dB or more | after the on-chip trim |
 | SNDR of Y, -10 dBFS | tt, β̂ = 0 | 64.1 dB | before trim |
 | SNDR of V1 alone, -10 dBFS | tt | 62.6 dB | not applicable |
-| Trim estimate against the fitted pole error | every corner | within 0.1 to 3.4 % | after trim |
-| Trim estimate, 30 mismatch seeds | ss, 1.62 V, -40 C | within 3.5 % in 29 of 30 seeds | after trim |
+| Trim estimate against the fitted pole error | every corner | within 0.5 to 2.9 % | after trim |
+| Trim estimate, 30 mismatch seeds | ss, 1.62 V, -40 C | within 3.8 % in 30 of 30 seeds | after trim |
 | Flash threshold error | X common mode on the ladder midpoint and ±50 mV | 3.4 mV or less | not applicable |
 | Comparator decision time | 2 mV overdrive | 5.1 ns or less | not applicable |
 

@@ -9,8 +9,8 @@ compare against the held INT1 beyond its margin (the last two columns, both 0).
 
 | case | corner | N+ | N- | β̂ error % | trim_ok | agrees | strobe-low changes | trim decision errors |
 |---|---|---|---|---|---|---|---|---|
-| R3, VCM 20 mV above the ladder midpoint | tt | 26 | 26 | 1.54 | 1 | yes | 0 | 0 |
-| R3, VCM 20 mV below the ladder midpoint | tt | 26 | 26 | 0.86 | 1 | yes | 0 | 0 |
+| R3, VCM 20 mV above the ladder midpoint | tt | 26 | 26 | 1.56 | 1 | yes | 0 | 0 |
+| R3, VCM 20 mV below the ladder midpoint | tt | 26 | 26 | 0.88 | 1 | yes | 0 | 0 |
 | R9, DC input +0.5 Vref | tt | 26 | 26 | 1.10 | 1 | yes | 0 | 0 |
 | R9, DC input -0.5 Vref | tt | 26 | 26 | 0.83 | 1 | yes | 0 | 0 |
-| reference | tt | 26 | 26 | 1.23 | 1 | - | 0 | 0 |
+| reference | tt | 26 | 26 | 1.24 | 1 | - | 0 | 0 |
