@@ -15,7 +15,7 @@ The OTA's finite gain makes each integrator leak by β ≈ (Cs/Cf)/A per cycle. 
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 90f3d42 (`.ci/run`, a whole `signoff run` of both configurations), except the trim bench rows. The trim bench then gained breakpoints before each phase 1 edge, and its rows come from `signoff sim` runs of that bench at the four corners and over the 30 mismatch seeds at ss_cold (commit 686783c). The clean-clone CI run named under Simulation time repeats all of them. The OTA core and its CMFB are drawn and every bench simulates their Magic extraction. Every other block is the schematic with estimated wire loads, so signoff labels the rows "met on the schematic". The worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. No figure comes from the behavioural model yet.
+The figures come from the clean-clone CI run of commit 90f3d42 (`.ci/run`, a whole `signoff run` of both configurations), except the trim bench rows, and the clean-clone CI run of commit 5ad0cc2 gave the same figures for every row. The trim bench then gained breakpoints before each phase 1 edge, and its rows come from `signoff sim` runs of that bench at the four corners and over the 30 mismatch seeds at ss_cold (commit 686783c). The clean-clone CI run named under Simulation time repeats all of them. The OTA core and its CMFB are drawn and every bench simulates their Magic extraction. Every other block is the schematic with estimated wire loads, so signoff labels the rows "met on the schematic". The worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. No figure comes from the behavioural model yet.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ The second builds everything, runs the tests, runs the sign-off and prints the o
 
 The tt modulator deck holds 697 MOSFET instances, the drawn OTA and CMFB extracted and the other blocks schematic, and the sequencer runs in Icarus through ngspice's d_cosim. At the 0.5 ns limit a modulator cycle costs about 2.5 CPU-s and a trim bench cycle about 1.7, about 70 % of it in device evaluation (doc/profile.md, with the solver settings tried against it). The 1130-cycle modulator bench is the longest run of CI, close to 50 CPU-minutes at each corner, and the 140-cycle trim bench runs 34 times. ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7.
 
-The clean-clone CI run of commit 90f3d42 (`.ci/run` with an empty HOME on this 8-core machine) ended green, SIGNOFF OPEN for the modulator with 22 of 29 items met, all misses on the pending list, and SIGNOFF PASS for the drawn OTA. It took 80.3 minutes wall and 429.3 CPU-minutes, 427.6 of them in the sign-off runs, while up to five trim runs of this work shared the machine for its last 40 minutes, so both figures are high. Its four modulator runs took 50 to 56 minutes each on one thread, 2.7 to 3.0 CPU-s a cycle. The project CI of the previous submission (commit c05153d) passed in 3978 s (66.3 minutes).
+The clean-clone CI run of commit 90f3d42 (`.ci/run` with an empty HOME on this 8-core machine) ended green, SIGNOFF OPEN for the modulator with 22 of 29 items met, all misses on the pending list, and SIGNOFF PASS for the drawn OTA. It took 80.3 minutes wall and 429.3 CPU-minutes, 427.6 of them in the sign-off runs, while up to five trim runs of this work shared the machine for its last 40 minutes, so both figures are high. Its four modulator runs took 50 to 56 minutes each on one thread, 2.7 to 3.0 CPU-s a cycle. The clean-clone CI run of commit 5ad0cc2, the trim bench with its phase 1 breakpoints, ran on the otherwise idle machine and ended green with the same verdicts and figures as the tables above: 94.5 minutes wall and 507.0 CPU-minutes, 505.5 of them in the sign-off runs. Its four modulator runs took 62 to 66 minutes each on one thread, 3.3 to 3.5 CPU-s a cycle, slower than the same deck in the run before, so this machine's speed varied between the two. The project CI of the previous submission (commit c05153d) passed in 3978 s (66.3 minutes).
 
 `.ci/run` prints the CPU time of the sign-off runs and of the whole CI beside their wall time. A machine with two cores must finish CI within 120 minutes, which needs the whole run within about 200 CPU-minutes. This landing does not meet that (ci_cpu in signoff/pending).
 
