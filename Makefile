@@ -10,7 +10,7 @@ RTL_BUILD := build/rtl
 STAMP := build/.python-packages
 
 .PHONY: all setup rtl layout layout-png test check signoff pending sine clean logic-bench convergence \
-	review-runs crossings
+	review-runs crossings logic-flow sine-model model-run model-parameters
 
 all: rtl layout
 
@@ -22,8 +22,10 @@ $(STAMP): requirements.txt
 	@mkdir -p build && touch $@
 
 # RTL
-rtl: $(RTL_BUILD)/trim_sequencer_bench.vvp $(RTL_BUILD)/trim_sequencer_cosim_short.vvp \
-	$(RTL_BUILD)/trim_sequencer_tb.vvp $(RTL_BUILD)/trim_sequencer_chop_tb.vvp
+LOGIC_TESTBENCHES := $(RTL_BUILD)/trim_sequencer_tb.vvp $(RTL_BUILD)/trim_sequencer_chop_tb.vvp \
+	$(RTL_BUILD)/corrector_tb.vvp
+
+rtl: $(RTL_BUILD)/trim_sequencer_bench.vvp $(RTL_BUILD)/trim_sequencer_cosim_short.vvp $(LOGIC_TESTBENCHES)
 
 # Benches shorten the power-up wait to 8 cycles
 $(RTL_BUILD)/trim_sequencer_bench.vvp: rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
@@ -43,10 +45,35 @@ $(RTL_BUILD)/trim_sequencer_cosim_short.vvp: rtl/trim_sequencer.sv rtl/trim_sequ
 	$(IVERILOG) -g2012 -P trim_sequencer_cosim.WAIT=4 -P trim_sequencer_cosim.VALID_DELAY=4 \
 		-o $@ -s trim_sequencer_cosim $^
 
-# The chopped variant must pass too, but the figures printed last are the product's
-logic-bench: $(RTL_BUILD)/trim_sequencer_tb.vvp $(RTL_BUILD)/trim_sequencer_chop_tb.vvp
-	vvp -n $(RTL_BUILD)/trim_sequencer_chop_tb.vvp > $(RTL_BUILD)/chop_tb.log || (cat $(RTL_BUILD)/chop_tb.log; exit 1)
-	vvp -n $(RTL_BUILD)/trim_sequencer_tb.vvp
+$(RTL_BUILD)/corrector_tb.vvp: rtl/trim_sequencer.sv rtl/corrector.sv rtl/modulator_logic.sv tests/rtl/corrector_tb.sv
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+# Totals over every testbench, the chopped sequencer variant included. Each log is kept in
+# build/rtl, and a testbench that does not run to its figures counts as a failure.
+# Sign-off judges the printed totals, and the tests pass only with none
+LOGIC_BENCH_FLAGS ?=
+logic-bench: $(LOGIC_TESTBENCHES)
+	$(PYTHON) tools/logic_bench.py $(LOGIC_BENCH_FLAGS) $(RTL_BUILD) $(LOGIC_TESTBENCHES)
+
+# LOGIC FLOW
+# The stock OpenROAD flow from synthesis to the final report, afresh in build/flow (flow/config.mk).
+# Yosys's abc can hang with a long TMPDIR, so the flow gets /tmp.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_TOP ?= modulator_logic
+FLOW_RTL ?= rtl/trim_sequencer.sv rtl/corrector.sv rtl/modulator_logic.sv
+FLOW_WORK := build/flow
+FLOW_REPORTS = $(FLOW_WORK)/reports/sky130hd/$(FLOW_TOP)/base
+FLOW_LOGS = $(FLOW_WORK)/logs/sky130hd/$(FLOW_TOP)/base
+logic-flow:
+	@test -d "$(FLOW_HOME)" || (echo "FLOW_HOME does not name the OpenROAD flow" >&2; exit 1)
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(FLOW_WORK) FLOW_ROOT=$(CURDIR) FLOW_TOP=$(FLOW_TOP) FLOW_RTL="$(FLOW_RTL)" \
+		finish > $(FLOW_WORK)/flow.log 2>&1 || (tail -n 40 $(FLOW_WORK)/flow.log >&2; exit 1)
+	$(PYTHON) tools/flow_figures.py $(FLOW_REPORTS)/6_finish_corners.rpt $(FLOW_REPORTS)/5_route_drc.rpt \
+		$(FLOW_LOGS)/5_2_route.json
 
 # LAYOUT
 # Magic reads the script from stdin once it fails, so stdin is closed and the cells must be new.
@@ -64,7 +91,7 @@ layout-png: layout
 # TESTS
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -s logic-bench
+	$(MAKE) -s logic-bench LOGIC_BENCH_FLAGS=--strict
 
 check: test signoff pending
 
@@ -107,9 +134,36 @@ crossings: setup rtl layout
 	$(PYTHON) tools/crossings.py run $(CROSSINGS_OUT) $(CROSSINGS_JOBS)
 
 # DEMO
+# The modulator bench at tt takes about an hour on one core; its figures print at the end
+SINE_OUT := build/sine
 sine: setup rtl layout
-	signoff sim $(CONFIG) modulator --corner tt | tee build/sine.log
-	$(PYTHON) tools/plot_spectrum.py build/signoff/modulator.sim.modulator/spec/modulator/tt doc/spectrum_tt.png
+	@echo "make sine: the whole modulator on transistors at tt, trim and 1024 cycles after it."
+	@echo "It takes about 60 minutes on one core and prints its figures when it ends."
+	signoff sim $(CONFIG) modulator --corner tt --out $(SINE_OUT) > build/sine.log
+	$(PYTHON) tools/plot_spectrum.py $(SINE_OUT)/spec/modulator/tt doc/spectrum_tt.png
+	@grep -E "^ *(sndr_one_bit_db|sndr_untrimmed_db|sndr_db|n_plus|n_minus|beta_estimate|vdda_power_mw|strobe_low_changes|trim_decision_errors) = " \
+		$(SINE_OUT)/spec/modulator/tt/post.log || (echo "make sine: no figures in the post log" >&2; exit 1)
+	@echo "Spectrum: doc/spectrum_tt.png"
+
+# The same from the model in seconds. It takes the parameters that the model bench fitted at the
+# corner: those of a local run (make model-run MODEL_CORNER=..., about ten minutes) when there is
+# one, else the copies in model/parameters, which make model-parameters writes from such runs.
+MODEL_CORNER ?= tt
+MODEL_OUT := build/model
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+model-run: setup rtl layout
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out $(MODEL_OUT) > build/model_$(MODEL_CORNER).log
+	@grep -E " = " $(MODEL_OUT)/spec/model/$(MODEL_CORNER)/command.log
+
+sine-model: setup
+	$(PYTHON) tools/sine_model.py $(firstword $(wildcard $(MODEL_OUT)/spec/model/$(MODEL_CORNER)/model_parameters.json) \
+		model/parameters/$(MODEL_CORNER).json) doc/model_spectrum_$(MODEL_CORNER).png
+
+model-parameters:
+	@for corner in $(MODEL_CORNERS); do \
+		$(PYTHON) tools/sine_model.py --copy build/model_$$corner/spec/model/$$corner/model_parameters.json \
+			model/parameters/$$corner.json || exit 1; \
+	done
 
 clean:
 	rm -rf build

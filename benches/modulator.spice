@@ -24,9 +24,10 @@ asequencer [clk_d rst_n_d trim_start_d trimcmp_d]
 .control
 set num_threads=1
 let period = 195.3125e-9
-* Trim ends about 25 cycles plus both counts after the start, then 17 cycles before the
-* 1024-cycle record, with room for counts a few above the nominal 26
-let cycles = 1130
+* Trim ends about 28 cycles plus both counts after the start, the synchronizers of RST_N and
+* TRIM_START included, then 17 cycles before the 1024-cycle record, with room for counts a few
+* above the nominal 26
+let cycles = 1136
 let step = period / 32
 let stop = cycles * period
 save v(xdut.xtrim.q_raw) v(xdut.p1) v(xdut.strb) v(xdut.strt) v(trimcmp) v(sgn_bridge) v(xdut.t7) v(xdut.t1) v(ten_bridge) v(th0) v(th1) v(th2) v(v1) v(th4) v(th5) v(th6) v(xdut.xp) v(xdut.xn) v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) v(charge) v(trim_fail) v(np0) v(np1) v(np2) v(np3) v(np4) v(np5) v(np6) v(np7) v(np8) v(nm0) v(nm1) v(nm2) v(nm3) v(nm4) v(nm5) v(nm6) v(nm7) v(nm8)

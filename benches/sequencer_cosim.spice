@@ -1,8 +1,8 @@
 trim sequencer co-simulation with the clock generator
 
 .param period=195.3125n edge=10.5n
-.param first_plus={edge + 10.4*period} last_plus={edge + 18.4*period}
-.param first_minus={edge + 22.4*period} last_minus={edge + 31.4*period}
+.param first_plus={edge + 13.4*period} last_plus={edge + 21.4*period}
+.param first_minus={edge + 25.4*period} last_minus={edge + 34.4*period}
 
 * SUPPLY AND PINS
 VDDD vddd 0 {vddd}
@@ -15,7 +15,8 @@ VSTART start_source 0 PWL(0 0 {edge + 2.5*period} 0 {edge + 2.5*period + 1n} {vd
 RSTART start_source trim_start 100
 
 * Stand-in for the trim comparator Q, which changes late in phase 1. It reads
-* high for 8 plus and 9 minus samples, so N_PLUS = 9 and N_MINUS = 11.
+* high for 8 plus and 9 minus samples, so N_PLUS = 12 and N_MINUS = 13. The sequencer's
+* reset and TRIM_START synchronizers put its first plus compare on the edge at 14 periods.
 VCMP compare_source 0 PWL(0 0 {first_plus} 0 {first_plus + 1n} {vddd} {last_plus} {vddd} {last_plus + 1n} 0
 + {first_minus} 0 {first_minus + 1n} {vddd} {last_minus} {vddd} {last_minus + 1n} 0)
 RCMP compare_source trimcmp 100
@@ -133,7 +134,7 @@ CL_n_minus0 n_minus0 0 5f
 
 .control
 set num_threads=1
-tran 1n 7.47u
+tran 1n 8.06u
 
 let half = 0.5 * v(vddd)[0]
 let period = 195.3125e-9
@@ -142,7 +143,7 @@ let period = 195.3125e-9
 let start = 2*period
 meas tran overlap_12_normal trig v(p1) val=$&half fall=1 td=$&start targ v(p2) val=$&half rise=1 td=$&start
 meas tran overlap_21_normal trig v(p2) val=$&half fall=1 td=$&start targ v(p1) val=$&half rise=1 td=$&start
-let start = 12*period
+let start = 15*period
 meas tran overlap_12_trim trig v(p1) val=$&half fall=1 td=$&start targ v(p2) val=$&half rise=1 td=$&start
 meas tran overlap_21_trim trig v(p2) val=$&half fall=1 td=$&start targ v(p1) val=$&half rise=1 td=$&start
 let nonoverlap_12_ns = 1e9 * min(overlap_12_normal, overlap_12_trim)
@@ -153,14 +154,14 @@ echo "nonoverlap_21_ns = $&nonoverlap_21_ns"
 echo "nonoverlap_worst_ns = $&nonoverlap_worst_ns"
 
 * EARLY PHASES AND STROBES
-let start = 12*period
+let start = 15*period
 meas tran early_1 trig v(p1e) val=$&half fall=1 td=$&start targ v(p1) val=$&half fall=1 td=$&start
 meas tran early_2 trig v(p2e) val=$&half fall=1 td=$&start targ v(p2) val=$&half fall=1 td=$&start
 meas tran strobe_on trig v(p1) val=$&half rise=1 td=$&start targ v(strb) val=$&half rise=1 td=$&start
 meas tran trim_strobe_on trig v(p1) val=$&half rise=1 td=$&start targ v(strt) val=$&half rise=1 td=$&start
 meas tran trim_strobe_off trig v(p1) val=$&half fall=1 td=$&start targ v(strt) val=$&half fall=1 td=$&start
-let idle_start = 32.6*period
-let idle_stop = 37.6*period
+let idle_start = 35.6*period
+let idle_stop = 40.6*period
 meas tran trim_strobe_idle max v(strt) from=$&idle_start to=$&idle_stop
 let early_1_ns = 1e9 * early_1
 let early_2_ns = 1e9 * early_2
@@ -175,7 +176,7 @@ echo "strt_late_off_ns = $&strt_late_off_ns"
 echo "strt_idle_peak_v = $&trim_strobe_idle"
 
 * COUNTS AND FLAGS, READ AFTER THE TRIM
-let window = (time ge 37.5*period) and (time le 37.7*period)
+let window = (time ge 40.5*period) and (time le 40.7*period)
 let level_n_plus8 = vecmax(v(n_plus8) * window)
 let level_n_plus7 = vecmax(v(n_plus7) * window)
 let level_n_plus6 = vecmax(v(n_plus6) * window)

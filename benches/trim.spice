@@ -33,8 +33,9 @@ RRESTART restart 0 1k
 .control
 set num_threads=1
 let period = 195.3125e-9
-* Trim ends about 25 cycles plus both counts after the start, then 17 cycles before the
-* 32-cycle fit, with room for counts about ten above the nominal 26
+* Trim ends about 28 cycles plus both counts after the start, the synchronizers of RST_N and
+* TRIM_START included, then 17 cycles before the 32-cycle fit, with room for counts about seven
+* above the nominal 26
 let cycles = 140
 let step = period / 32
 let stop = cycles * period

@@ -23,7 +23,8 @@ M (minor).
      - The trim comparator takes INT1's outputs and has its own strobe (STRT) late in φ1,
        which pulses only in trim. INT2 is held in reset with its sampling switches open
        (SEN2 = 0).
-     - trim bench, trim_error at every corner, with n_plus and n_minus printed
+     - trim bench, trim_error at every corner, with n_plus and n_minus printed; model bench
+       (model_count_plus and model_count_minus against the transistor trim at every corner)
    * - R2
      - OTA offset pulls the discharge towards A·Vos. At 32 dB, 3.3 mV gives β̂ 10 % low.
      - S
@@ -63,7 +64,8 @@ M (minor).
      - 30 dB of OTA gain leaves the 70 dB model row at zero margin.
      - S
      - OTA designed for 32 dB at every corner, with noise and distortion at -93 dBFS or less.
-     - ota_gain at every corner; model_sndr (model not built yet, pending)
+     - ota_gain at every corner; model_sndr at every corner (short at ff_hot, pending, see
+       D2)
    * - R8
      - Leaving trim overloads both integrators, and the β fit sits on the transient.
      - S
@@ -75,11 +77,12 @@ M (minor).
        input acts as offset.
      - S
      - 9-bit saturating counters with TRIM_FAIL below 8 and at the ceiling, INT1's input
-       shorted to VCM in trim (SEN1 = 0). Count registers and the valid bit belong to the
-       corrector.
-     - RTL testbench (low and saturated counts); make review-runs, the whole-circuit trim with
-       a DC input of ±0.5 Vref at tt and the 0.5 ns step limit, decisions resolved
-       (doc/review_runs.md); corrector not built yet (pending)
+       shorted to VCM in trim (SEN1 = 0). The corrector holds two host count registers, a
+       valid bit (BETA_VALID) and β̂ = 0 whenever the selected counts lie outside 8 to 510.
+     - logic bench (sequencer testbench with low and saturated counts, corrector testbench
+       with reset, host writes, trims and counts at 0 and at the ceiling); make review-runs,
+       the whole-circuit trim with a DC input of ±0.5 Vref at tt and the 0.5 ns step limit,
+       decisions resolved (doc/review_runs.md)
    * - C1
      - Chopping every cycle moves each OTA gate charge between the summing nodes, adding a
        decay that normal operation lacks (about 26 % at A = 40 with 50 fF of gate).
@@ -99,8 +102,9 @@ M (minor).
    * - C3
      - The host has no pins to load stored trim counts, so a product part stays untrimmed.
      - S
-     - Count-load data and write pins belong to the corrector (not built yet).
-     - pending
+     - HOST_DATA, HOST_SELECT and HOST_WRITE load the corrector's two count registers, and a
+       host write selects them.
+     - logic bench (corrector testbench, host writes before and after a trim)
    * - C4
      - Phase margin measured only in φ2. In φ1 the feedback factor is higher and the load
        lighter, so the loop is about 3 times faster.
@@ -110,8 +114,10 @@ M (minor).
    * - C5
      - Counts taken at 27 C and used at -40 C leave β̂ 35 to 45 % high.
      - S
-     - The model bench will also apply counts from tt to each corner.
-     - model not built yet (pending)
+     - The model bench predicts the counts of a trim at 27 C and 1.8 V on the same process
+       and applies them at its corner. At 32 dB the gain moves little with temperature, and
+       the stored counts lie within 2 of the corner's own.
+     - model bench, model_sndr_stored_trim and leakage_drop_stored_trim at every corner
 
 Architecture changes
 --------------------
@@ -160,6 +166,25 @@ Changes made while the blocks were built, each checked against the same kind of 
      - comparators bench (flash_thresholds with X's common mode on the midpoint and 50 mV
        above and below it); modulator bench (flash_codes) at every corner; sequencer_cosim
        (strb_delay_ns, clock_nonoverlap)
+   * - A5
+     - RST_N and TRIM_START can come from another clock domain. Unsynchronized, a release or
+       a request near a CLK edge can leave the state and timer registers split.
+     - S
+     - Two-flop synchronizers on TRIM_START and on the release of RST_N in the sequencer and
+       the corrector, and on HOST_WRITE in the corrector. They delay the first precharge by
+       three cycles in the whole-circuit benches, so the modulator bench runs 1136 cycles
+       instead of 1130, and the trim bench keeps room for counts about seven above nominal.
+     - logic bench (exact synchronizer latency in the sequencer testbench); sequencer_cosim;
+       trim and modulator benches at every corner
+   * - A6
+     - β̂ = 1 - 0.75^(1/Nav) needs a power with a fractional exponent, which has no cheap
+       combinational form.
+     - M
+     - x = 2 ln(4/3)/(N+ + N-) by a serial restoring division, β̂ = x - x²/2 + x³/6 and p² by
+       shift-add products, 160 cycles in all, with β̂ = 0 and BETA_VALID low meanwhile. The
+       worst error against the closed form is 1.95e-6 relative over Nav 8 to 510.
+     - logic bench (β̂ swept over every count sum, Y against the float corrector within
+       0.6 LSB); logic_flow (slack and routing)
 
 Review of the first whole-circuit landing
 -----------------------------------------
@@ -244,7 +269,9 @@ of this landing, and a finding whose fix is planned but not built is not covered
      - Planned: the modulator bench prints β1 and β2, the model takes each integrator's pole
        from its own swing and load, and the design holds the two poles within 5 % of each
        other. A second discharge of INT2 gives β̂2 should that fail.
-     - Not covered yet.
+     - The model bench fits β1 and β2 each on its own integrator in the transistor trim
+       run's normal cycles, and leakage_drop sees both at every corner (β2/β1 about 0.8 to
+       0.87, drop 13.1 dB or more). The repair by design is not built yet.
    * - D2
      - OTA flicker noise is in no budget. A .noise run of the extracted OTA gives 15.3 µV rms
        in band at tt (-87.3 dBFS), as large as kT/C of Cs, which leaves the model under 1 dB
@@ -253,7 +280,9 @@ of this landing, and a finding whose fix is planned but not built is not covered
      - Planned: in-band OTA flicker at -93 dBFS or less by design (pair and load area, or
        top plates reset to the OTA's inputs), and the model takes the OTA's input-referred
        spectrum from .noise.
-     - Not covered yet.
+     - The model bench takes the extracted OTA's input-referred spectrum from .noise at its
+       corner, flicker and white apart, and model_sndr carries it (short of 70 dB at ff_hot,
+       pending). The repair by design is not built yet.
    * - D3
      - The trim-decision check allowed 5 mV, while INT1 moves about 4 mV a cycle near the
        taps, so a count one cycle late passed. At ff_hot and the 2 ns limit the trim bench
@@ -327,7 +356,7 @@ of this landing, and a finding whose fix is planned but not built is not covered
      - M
      - The row stays printed as unmet with its best figure, since Cs, the flash and the loop's
        coefficients are fixed by the specification.
-     - Not covered yet (model_sndr_stretch, model not built).
+     - model_sndr_stretch, printed at every corner and unmet (about 70 dB).
    * - D-minor
      - An earlier reading compared the transistors with the ideal loop at β = 0.011 and took
        the difference for a floor set by D1. At β = 0.0109 the same loop reads 70.9 dB, so

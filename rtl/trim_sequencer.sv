@@ -59,6 +59,9 @@ module trim_sequencer #(
     logic [TIMER_BITS-1:0] timer, timer_next;
     logic [TIMER_BITS-1:0] chop_timer, chop_timer_next;
     logic                  minus, minus_next;
+    logic [1:0]            reset_sync;
+    logic                  reset_n;
+    logic [1:0]            start_sync;
     logic                  start_seen;
     logic                  start;
     logic [8:0]            plus_next, minus_count_next;
@@ -66,7 +69,17 @@ module trim_sequencer #(
     logic                  chop_next;
     logic                  normal_next, trim_next;
 
-    assign start = TRIM_START && !start_seen;
+    // SYNCHRONIZERS
+    // RST_N and TRIM_START may come from another clock domain. Reset asserts at once and is
+    // released on the second rising edge after RST_N rises, and a TRIM_START edge reaches the
+    // state logic two cycles after the pin.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) reset_sync <= 2'b00;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+    assign start = start_sync[1] && !start_seen;
 
     assign normal_next = state_next == IDLE || state_next == SETTLE;
     assign trim_next = !normal_next && state_next != LEAVE;
@@ -170,12 +183,13 @@ module trim_sequencer #(
     end
 
     // REGISTERS
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             state <= IDLE;
             timer <= '0;
             chop_timer <= '0;
             minus <= 1'b0;
+            start_sync <= 2'b00;
             start_seen <= 1'b0;
             TEN <= 1'b0;
             SGN <= 1'b0;
@@ -197,7 +211,8 @@ module trim_sequencer #(
             timer <= timer_next;
             chop_timer <= chop_timer_next;
             minus <= minus_next;
-            start_seen <= TRIM_START;
+            start_sync <= {start_sync[0], TRIM_START};
+            start_seen <= start_sync[1];
             CHOP <= chop_next;
             N_PLUS <= plus_next;
             N_MINUS <= minus_count_next;

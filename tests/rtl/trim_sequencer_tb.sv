@@ -11,6 +11,7 @@ module trim_sequencer_tb #(
     localparam int PRESET_MINUS = 4;
     localparam int VALID_DELAY = 16;
     localparam int COUNT_MAX = 511;
+    localparam int SYNC_STAGES = 2;
 
     logic       CLK = 1'b0;
     logic       RST_N;
@@ -88,6 +89,18 @@ module trim_sequencer_tb #(
         #1;
     endtask
 
+    // Reset must hold until the synchronizer lets it go, and no longer.
+    task automatic release_reset(input string step);
+        @(negedge CLK) RST_N = 1'b1;
+        repeat (SYNC_STAGES) begin
+            next_cycle();
+            if (RST1 !== 1'b1 || RST2 !== 1'b1 || TEN !== 1'b0)
+                fail($sformatf("%s: reset released before its synchronizer", step));
+        end
+        next_cycle();
+        expect_normal(step);
+    endtask
+
     // Compares seen above the threshold before the first one below it, from
     // v0 (1 - beta)^j with v0 = 0.5 + 0.5 (1 - beta) after two forced transfers.
     function automatic int expected_count(input real pole, input int preset);
@@ -118,9 +131,15 @@ module trim_sequencer_tb #(
         fail_expected = plus_expected < 8 || plus_expected == COUNT_MAX
                      || minus_expected < 8 || minus_expected == COUNT_MAX;
 
+        // A request one cycle wide must pass the synchronizer, and the trim starts exactly
+        // SYNC_STAGES cycles after it is first sampled.
         @(negedge CLK) TRIM_START = 1'b1;
         next_cycle();
         if (!hold_start) TRIM_START = 1'b0;
+        repeat (SYNC_STAGES) begin
+            expect_normal("start in synchronizer");
+            next_cycle();
+        end
 
         for (int i = 0; i < WAIT; i++) begin
             expect_controls($sformatf("wait %0d", i), 1, 0, 0, 0, 1, 0, 0, 1, 0);
@@ -177,9 +196,7 @@ module trim_sequencer_tb #(
         if (RST1 !== 1'b1 || RST2 !== 1'b1) fail("integrators not reset during RST_N low");
         repeat (3) next_cycle();
         if (RST1 !== 1'b1 || RST2 !== 1'b1) fail("integrators not held in reset");
-        @(negedge CLK) RST_N = 1'b1;
-        next_cycle();
-        expect_normal("after reset");
+        release_reset("after reset");
         if (N_PLUS !== 0 || N_MINUS !== 0 || TRIM_DONE || TRIM_FAIL || TRIM_VALID) fail("results after reset");
 
         // 32 dB gain, counts near 24
@@ -204,9 +221,7 @@ module trim_sequencer_tb #(
         #1;
         if (RST1 !== 1'b1 || RST2 !== 1'b1 || TEN !== 1'b0 || FORCE !== 1'b0 || DOFF !== 1'b0)
             fail("asynchronous reset in trim");
-        @(negedge CLK) RST_N = 1'b1;
-        next_cycle();
-        expect_normal("reset in trim");
+        release_reset("reset in trim");
         if (TRIM_DONE !== 1'b0 || TRIM_VALID !== 1'b0) fail("flags after reset in trim");
         run_trim(0.025, 1'b0);
 

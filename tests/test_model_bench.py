@@ -1,0 +1,63 @@
+from pathlib import Path
+
+import pytest
+
+import tools_path  # noqa: F401
+import model_bench
+from model import integrator
+
+HEADER = """* tt
+.include /kit/models.spice
+.option seed=1 reltol=1e-3
+.temp -40
+.param vdd=1.62
+.param vddd=1.62
+"""
+
+
+def test_stored_header_moves_temperature_and_supplies_only(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    stored = model_bench.stored_header(header, tmp_path).read_text()
+    assert ".temp 27" in stored and ".param vdd=1.8" in stored and ".param vddd=1.8" in stored
+    assert ".include /kit/models.spice" in stored and "-40" not in stored
+
+
+def test_stored_header_refuses_a_header_without_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".temp -40\n", ""))
+    with pytest.raises(SystemExit):
+        model_bench.stored_header(header, tmp_path)
+
+
+def test_figures_are_read_and_other_lines_ignored():
+    found = model_bench.figures("note\nctrl_v = 6.77E-01\ndc_gain = 46.4\nError: x\n", "deck")
+    assert found == {"ctrl_v": pytest.approx(0.677), "dc_gain": pytest.approx(46.4)}
+
+
+def test_a_log_without_figures_fails():
+    with pytest.raises(SystemExit):
+        model_bench.figures("Error: measure failed\n", "deck")
+
+
+def test_compose_refuses_a_missing_replacement(tmp_path):
+    with pytest.raises(SystemExit):
+        model_bench.compose("benches/trim.spice", tmp_path, "header.spice", "cells.spice", "trim",
+                            {"let cycles = 999": "let cycles = 1"})
+
+
+def test_compose_puts_header_and_netlist_after_the_title(tmp_path):
+    deck = model_bench.compose("benches/model/discharge.spice", tmp_path, "h.spice", "c.spice", "d")
+    lines = Path(deck).read_text().splitlines()
+    assert lines[1:3] == [".include h.spice", ".include c.spice"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_predicted_counts_add_the_comparator_error_to_the_taps(sign):
+    decay = integrator.Integrator(0.01, 0.0)
+    runs = {"plus": (0.5, decay), "minus": (-0.5, decay)}
+    # 0.5 (0.99)^k lies above 0.38 up to k = 27 and above 0.37 up to k = 29
+    shifted = {"plus": 0.005, "minus": -0.005} if sign > 0 else {"plus": -0.005, "minus": 0.005}
+    counts = model_bench.predicted_counts(runs, 0.375, shifted)
+    expected = 32 if sign > 0 else 34
+    assert counts == {"plus": expected, "minus": expected}

@@ -13,9 +13,90 @@ The OTA's finite gain makes each integrator leak by β ≈ (Cs/Cf)/A per cycle. 
  CLK ──► NON-OVERLAP CLOCK GENERATOR        BIAS (constant gm, start-up)
 ```
 
+## Digital logic
+
+The digital top (rtl/modulator_logic.sv) holds the trim sequencer and the corrector. Both run on the rising edge of CLK. The corrector samples THERM on every rising edge, and V1, V3, Y and BETA_VALID of that sample appear on the next rising edge, all four for the same sample. Y follows Y[n] = V3[n] + 2p·e[n-1] - p²·e[n-2], with e = V1 - V3 and p = 1 - β̂. After reset the error history is zero, so the first sample after reset gives Y = V3.
+
+| Pin | Direction | Use |
+|---|---|---|
+| CLK | input | 5.12 MHz sampling clock |
+| RST_N | input | reset, active low, asserted at once and released through a two-flop synchronizer |
+| TRIM_START | input | trim request on its rising edge, through a two-flop synchronizer |
+| TRIMCMP | input | trim comparator Q |
+| THERM[6:0] | input | flash thermometer, comparator 0 lowest |
+| HOST_DATA[8:0] | input | count to load into a host register |
+| HOST_SELECT | input | host register to load, 0 for N+ and 1 for N- |
+| HOST_WRITE | input | host write strobe, loads on its rising edge through a two-flop synchronizer |
+| TEN, SGN, SEN1, SEN2, RST1, RST2, CHOP, FORCE, FSIGN, DOFF | output | trim controls to the analog core |
+| N_PLUS[8:0], N_MINUS[8:0] | output | counts of the last trim |
+| TRIM_DONE, TRIM_FAIL, TRIM_VALID | output | trim status |
+| V1 | output | 1-bit output (THERM[3]) |
+| V3[2:0] | output | flash code, the number of ones in THERM, for the level V3 = code - 3.5 |
+| Y[20:0] | output | corrected output, two's complement with 16 fraction bits, in units of V1 |
+| BETA_VALID | output | high when the Y beside it used a β̂ from counts in range |
+
+The corrector holds two host registers, which the host loads from its stored trim.
+
+| Register | Bits | Reset | Loaded by |
+|---|---|---|---|
+| Host N+ | 9 | 0 | a rising edge of HOST_WRITE with HOST_SELECT low |
+| Host N- | 9 | 0 | a rising edge of HOST_WRITE with HOST_SELECT high |
+
+Three rules choose the counts that set β̂:
+
+- A host write selects the host registers.
+- A trim selects the sequencer's counts from its start, and a host write during the trim does not take the selection from it.
+- Counts are in range from 8 to 510. β̂ is zero whenever the selected pair is not. This holds after reset (both host registers read 0), during a trim, after a failed trim, and until both host registers have been written with counts in range.
+
+Each new pair in range starts the estimate afresh. x = 2 ln(4/3) / (N+ + N-) comes from a restoring division, and β̂ = x - x²/2 + x³/6 and p² from three shift-add products each, all with 32 fraction bits. This takes 160 cycles, during which β̂ is zero and BETA_VALID is low. BETA_VALID rises 165 cycles after HOST_WRITE and 162 cycles after TRIM_DONE. Over every count sum from 16 to 1020 (Nav 8 to 510), the worst error of β̂ against 1 - 0.75^(1/Nav) is 1.95e-6 relative, at Nav = 8, where the series is cut. Rounding Y to 2^-16 adds noise about 122 dB below full scale in band, and Y stays within ±14 for any THERM code.
+
+HOST_DATA and HOST_SELECT are not synchronized. They must be steady while HOST_WRITE is high, and HOST_WRITE must stay high and then low for at least three CLK periods each. Reset is released on the second rising edge after RST_N rises, so THERM is first sampled on the third. A TRIM_START edge reaches the sequencer two cycles after the pin, which puts the first precharge WAIT + 3 cycles after the first edge that samples TRIM_START high. In the whole-circuit benches TRIM_START rises one cycle after RST_N, while the reset synchronizer is still releasing, so there the first precharge moved from cycle 21 to cycle 24.
+
+`make -s logic-bench` runs three testbenches in Icarus and prints their total failures and unknown outputs. Two are the sequencer's own testbench, with the chopper off and at a 3-cycle period. The third is tests/rtl/corrector_tb.sv, which drives the digital top with the sequencer's behavioural trim model. It plays four recorded runs of the ideal loop (tests/cases/corrector_*.txt, written by tools/generate_corrector_cases.py), one of them with a bubble in every 16th code. Every Y is compared with the float corrector within 0.6 LSB, which is the 0.5 LSB rounding plus under 0.05 LSB from the error of β̂. Only the two samples after a break in the record are skipped. The testbench also covers the source rule and reset in operation, and it sweeps β̂ over every count sum. On this tree the bench reads 0 failures and 0 unknown outputs.
+
+`make logic-flow` takes modulator_logic through the stock OpenROAD flow on sky130hd from flow/config.mk, in build/flow: synthesis with the slang front end, the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners, a 5 % derate (early 0.95, late 1.05) and the clock at 195.3125 ns. tools/flow_figures.py reads the worst setup and hold slack of each corner from the final report and the detailed router's violations, and fails on a missing or unparsed report. The `signoff sim` run of the logic_flow bench on this tree gave 4224 cells (304 flip-flops, 46 % utilization), a worst setup slack of 123.63 ns (slow), a worst hold slack of 0.136 ns (fast, reset removal) and no violation, in 6.0 minutes wall and 10.4 CPU-minutes on two threads.
+
+## Behavioural model
+
+The model (model/) is the loop's difference equations in Python: two leaky integrators v[n+1] = (1 - β(v))v[n] + g·d[n] + c, with β(v) = β0(1 + k·v²) for the OTA gain falling with swing, the 3-bit flash with its measured thresholds, V1 driving both DACs, the corrector Y = V1 - Ĥ(V1 - V3), and the trim (precharge level, discharge, tap difference, trim comparator threshold, preset and the counter's stop rule). The transfer gain error and incomplete settling enter through g and β, which are fitted on the transistors' own held samples. Noise enters each integrator's input as seeded sequences: kT/C of Cs (4kT/Cs), the OTA's white input noise sampled with the bandwidth 1/(4τ) of the integrator's own settling, and its flicker noise shaped from the .noise spectrum. This is an estimate, since ngspice has no periodic noise analysis.
+
+The model bench (a command bench, tools/model_bench.py) makes its own block runs at its corner through signoff's header and netlist, each in a folder of its own:
+
+| Run | Deck | Gives |
+|---|---|---|
+| Discharge | benches/model/discharge.spice | INT1 in trim mode with its real loads: precharge level, β0, k and c of the discharge, tap difference |
+| Comparators | benches/comparators.spice | flash thresholds and the trim comparator's trip against its taps |
+| OTA noise | benches/model/ota_noise.spice | input-referred noise spectrum and DC gain at the operating point with the output common mode on VCM |
+| Integrator step | benches/integrator_step.spice | settling time constant τ for the white-noise bandwidth |
+| Discharge at 27 C, 1.8 V | benches/model/discharge.spice, same process | the counts of a production trim (review case C5) |
+| Transistor trim | benches/trim.spice, 216 cycles | the transistor counts to compare, and β1, β2 and g fitted over 96 cycles of normal operation |
+
+It then predicts N+ and N-, runs the loop for 2¹⁷ cycles at -10 dBFS with a Blackman-Harris window, once with noise and once noise-free, and prints the SNDR of V1, of Y before trim, after its own trim and with the stored trim of 27 C and 1.8 V, and the leakage drop of V1 - Ĥ(V1 - 4X) against β̂ = 0 for both trims. It writes the fitted parameters to model_parameters.json in its folder, which `make sine-model` reads. A model run takes about 12 CPU-minutes at a corner, 8 of them in the transistor trim.
+
+The figures below come from `signoff sim` runs of the model bench at the four corners on the tree of this landing (build/model_CORNER, 22:45 to 23:03 on 23 December). The OTA core and its CMFB are extracted and every other block is the schematic.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| N+ and N-, model | 26, 26 | 26, 26 | 25, 25 | 26, 25 | |
+| N+ and N-, transistor trim | 26, 26 | 27, 27 | 25, 25 | 26, 26 | |
+| Count error, plus and minus | 0, 0 | 1, 1 | 0, 0 | 0, 1 | ≤ 1 |
+| β1 and β2, 96-cycle fit (×10⁻³) | 9.99, 8.57 | 10.17, 7.93 | 10.83, 9.40 | 10.19, 8.35 | |
+| β̂ of the model's counts (×10⁻³) | 11.00 | 11.00 | 11.44 | 11.22 | |
+| kT/C, OTA white, OTA flicker in band (dBFS) | -86.8, -87.9, -87.2 | -87.9, -90.1, -87.5 | -86.1, -88.0, -86.9 | -86.1, -86.6, -86.9 | |
+| SNDR of V1 | 65.68 dB | 65.72 dB | 65.73 dB | 65.66 dB | |
+| SNDR of Y before trim | 69.10 dB | 69.04 dB | 68.36 dB | 68.60 dB | |
+| SNDR of Y after trim | 70.17 dB | 70.24 dB | 70.09 dB | 69.77 dB | ≥ 70 (stretch 74) |
+| SNDR of Y after trim, noise-free | 72.84 dB | 74.21 dB | 73.78 dB | 74.07 dB | |
+| Leakage drop, noise-free | 13.13 dB | 13.31 dB | 15.41 dB | 13.07 dB | ≥ 12 |
+| Counts of a trim at 27 C and 1.8 V | 26, 26 | 26, 26 | 27, 26 | 25, 25 | |
+| SNDR of Y with those counts | 70.17 dB | 70.24 dB | 70.09 dB | 69.76 dB | ≥ 70 (own row) |
+| Leakage drop with those counts | 13.13 dB | 13.31 dB | 16.11 dB | 12.48 dB | ≥ 12 (own row) |
+
+The model's counts agree with the transistors within one count at every corner, and the trim lowers the noise-free leakage by 13 dB or more. The model SNDR after trim misses 70 dB at ff_hot by 0.23 dB. Noise-free, the trimmed loop reads 72.8 to 74.2 dB, and the noise of Cs and of the OTA takes about 4 dB of it. The OTA's flicker and sampled white noise together are as large as kT/C, which is review item D2, and INT2's pole is 13 to 22 % below INT1's, which is D1 and keeps the leakage drop near 13 dB. Both are for the integrator repair, and model_sndr and model_sndr_stored_trim stay in signoff/pending until then. The stored trim of 27 C and 1.8 V costs at most 0.6 dB of leakage drop at any corner, so the gain needs no compensation through its bias. The transistor trim of each run resolved every decision (no latch changing while its strobe is low, no trim decision against the held INT1).
+
 ## Results
 
-The figures come from the clean-clone CI run of commit 90f3d42 (`.ci/run`, a whole `signoff run` of both configurations), except the trim bench rows, and the clean-clone CI run of commit 5ad0cc2 gave the same figures for every row. The trim bench then gained breakpoints before each phase 1 edge, and its rows come from `signoff sim` runs of that bench at the four corners and over the 30 mismatch seeds at ss_cold (commit 686783c). The clean-clone CI run named under Simulation time repeats all of them. The OTA core and its CMFB are drawn and every bench simulates their Magic extraction. Every other block is the schematic with estimated wire loads, so signoff labels the rows "met on the schematic". The worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. No figure comes from the behavioural model yet.
+The figures come from the clean-clone CI run of commit 90f3d42 (`.ci/run`, a whole `signoff run` of both configurations), except the trim bench rows, and the clean-clone CI run of commit 5ad0cc2 gave the same figures for every row. The trim bench then gained breakpoints before each phase 1 edge, and its rows come from `signoff sim` runs of that bench at the four corners and over the 30 mismatch seeds at ss_cold (commit 686783c). The clean-clone CI run named under Simulation time repeats all of them. The OTA core and its CMFB are drawn and every bench simulates their Magic extraction. Every other block is the schematic with estimated wire loads, so signoff labels the rows "met on the schematic". The worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. The model and logic rows come from the `signoff sim` runs named under Behavioural model and Digital logic.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
@@ -43,8 +124,16 @@ The figures come from the clean-clone CI run of commit 90f3d42 (`.ci/run`, a who
 | Clock non-overlap (own row) | ≥ 2 ns | 2.32 ns (ff_hot) | schematic | met |
 | Bias start-up fault (planted, start-up devices removed) | startup row fails | caught | schematic | met |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | met |
-| Model SNDR, leakage drop, model counts | | not built | model | open |
-| Sequencer slack and routing | | not built | OpenROAD | open |
+| Model SNDR at -10 dBFS after trim | ≥ 70 dB | 69.77 dB (ff_hot), 70.09 to 70.24 dB elsewhere | model | open (pending) |
+| Model SNDR, stretch | ≥ 74 dB | 69.77 dB (ff_hot) | model | printed, gates nothing |
+| Leakage drop against β̂ = 0, noise-free | ≥ 12 dB | 13.07 dB (ff_hot) | model | met |
+| Model N+ and N- against the transistor counts | ≤ 1 | 1 (ss_cold both, ff_hot N-) | model and transistor trim | met |
+| Model SNDR with the counts of a trim at 27 C and 1.8 V (own row) | ≥ 70 dB | 69.76 dB (ff_hot) | model | open (pending) |
+| Leakage drop with those counts (own row) | ≥ 12 dB | 12.48 dB (ff_hot) | model | met |
+| Planted model fault (trim comparator on the ±0.5 Vref taps) | model_count_plus fails | FAULT_RESULT | model and transistor trim | met |
+| Planted logic fault (counter stops one compare late) | logic_failures fails | 618 failures in the patched copy | RTL in Icarus | met |
+| Setup and hold slack of the routed logic, slow and fast corners with a 5 % derate | ≥ 0 ns | 123.63 ns and 0.136 ns | OpenROAD, sky130hd | met |
+| Router violations of the routed logic | 0 | 0 | OpenROAD, sky130hd | met |
 
 In the tt modulator bench the 1-bit output reads 62.55 dB, Y without trim 64.14 dB and Y after trim 67.91 dB, with N+ = N- = 26. The 1024-cycle record keeps few in-band bins, so these SNDR figures move by a few dB with the trajectory: at ff_hot Y after trim read 71.32 dB at the earlier 2 ns limit and reads 66.38 dB now, with the same counts.
 
@@ -62,7 +151,7 @@ signoff/pending lists every open item with its reason and best figure. The failu
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. The first converts a -10 dBFS sine at the typical corner on transistors, with the on-chip trim, and writes its spectrum to doc/spectrum_tt.png:
+Two commands do all the set-up on a fresh machine. The first converts a -10 dBFS sine at the typical corner on transistors, with the on-chip trim, prints the SNDR of V1 and of Y before and after trim, the counts and the analog power, and writes the spectrum to doc/spectrum_tt.png. It says before it starts that it takes about an hour on one core:
 
     make sine
 
@@ -70,13 +159,15 @@ The second builds everything, runs the tests, runs the sign-off and prints the o
 
     make check
 
+`make sine-model MODEL_CORNER=ff_hot` does the same from the model in seconds and writes doc/model_spectrum_ff_hot.png. It takes the parameters that a model bench run fitted at that corner, which `make model-run MODEL_CORNER=ff_hot` makes in about ten minutes.
+
 `make layout` draws the OTA core and its CMFB with Magic from layout/ota.tcl into build/layout/, and `make layout-png` renders doc/ota_layout.png from them.
 
-`make check` is what CI runs (.ci/run). It needs `signoff`, the sign-off command installed on this machine, and the tools it calls (ngspice with d_cosim, Icarus Verilog). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending, which `make check` prints.
+`make check` is what CI runs (.ci/run). It needs `signoff`, the sign-off command installed on this machine, and the tools it calls (ngspice with d_cosim, Icarus Verilog, OpenROAD with its flow scripts). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending, which `make check` prints.
 
 ## Simulation time
 
-The tt modulator deck holds 697 MOSFET instances, the drawn OTA and CMFB extracted and the other blocks schematic, and the sequencer runs in Icarus through ngspice's d_cosim. At the 0.5 ns limit a modulator cycle costs about 2.5 CPU-s and a trim bench cycle about 1.7, about 70 % of it in device evaluation (doc/profile.md, with the solver settings tried against it). The 1130-cycle modulator bench is the longest run of CI, close to 50 CPU-minutes at each corner, and the 140-cycle trim bench runs 34 times. ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7.
+The tt modulator deck holds 697 MOSFET instances, the drawn OTA and CMFB extracted and the other blocks schematic, and the sequencer runs in Icarus through ngspice's d_cosim. At the 0.5 ns limit a modulator cycle costs about 2.5 CPU-s and a trim bench cycle about 1.7, about 70 % of it in device evaluation (doc/profile.md, with the solver settings tried against it). The 1136-cycle modulator bench is the longest run of CI, 50 to 66 CPU-minutes at each corner (56 minutes at tt on this tree), and the 140-cycle trim bench runs 34 times. The model bench takes about 15 CPU-minutes a corner, with its 216-cycle transistor trim beside the block runs, and runs eight times, since its planted fault reruns it at every corner. The logic flow takes about 10 CPU-minutes. ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7.
 
 The clean-clone CI run of commit 90f3d42 (`.ci/run` with an empty HOME on this 8-core machine) ended green, SIGNOFF OPEN for the modulator with 22 of 29 items met, all misses on the pending list, and SIGNOFF PASS for the drawn OTA. It took 80.3 minutes wall and 429.3 CPU-minutes, 427.6 of them in the sign-off runs, while up to five trim runs of this work shared the machine for its last 40 minutes, so both figures are high. Its four modulator runs took 50 to 56 minutes each on one thread, 2.7 to 3.0 CPU-s a cycle. The clean-clone CI run of commit 5ad0cc2, the trim bench with its phase 1 breakpoints, ran on the otherwise idle machine and ended green with the same verdicts and figures as the tables above: 94.5 minutes wall and 507.0 CPU-minutes, 505.5 of them in the sign-off runs. Its four modulator runs took 62 to 66 minutes each on one thread, 3.3 to 3.5 CPU-s a cycle, slower than the same deck in the run before, so this machine's speed varied between the two. The project CI of the previous submission (commit c05153d) passed in 3978 s (66.3 minutes).
 
@@ -87,10 +178,12 @@ The clean-clone CI run of commit 90f3d42 (`.ci/run` with an empty HOME on this 8
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block |
-| rtl/ | trim sequencer and counters (SystemVerilog) |
+| rtl/ | digital top, trim sequencer with its counters, and corrector (SystemVerilog) |
 | layout/ | Magic script that draws the OTA core and its CMFB from the kit's device generators |
 | benches/ | ngspice testbenches named as the sign-off benches |
 | analysis/ | measurements (SNDR, β fit, settling, phase margin) and the ideal loop |
+| model/ | behavioural model: integrators, loop, trim and noise |
+| flow/ | OpenROAD flow configuration and constraints of the digital top |
 | tools/ | post-processing scripts that the benches call |
 | signoff/ | sign-off configuration, locked limits and the open items |
 | tests/ | tests of the measurements, the RTL testbench and planted faults |

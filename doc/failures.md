@@ -89,3 +89,11 @@ Each entry gives what failed, its cause and the fix. Block names are those of sp
 The runs were made on copies of the generated decks outside the project, with ngspice alone and other runs sharing the machine, so the CPU ratios are good to about 20 %. A governor or a sense load is a bench-only B source that reads a node and loads nothing in the IP. Both change where the solver cuts its steps, and neither kept the latches from turning over.
 
 - **Held latches in three mismatch seeds at 0.5 ns.** The 30-seed ss_cold trim run at the 0.5 ns limit still has latched outputs changing while their strobe is low in three seeds. In seed 6, V1 stayed at 0.13 V through its strobe in reset cycle 2, where INT2 is held at zero and the comparator sees no input, and settled when the strobe fell. In seed 20, the trim latch turned over 15 ns into cycle 45, at the clock edge and with STRT low, which stopped the minus count at 22 and put β̂ 16.1 % off the fitted β, the run's only trim_ok miss. In seed 27, V1 turned over at the start of phase 1 in 10 normal cycles, and each time the next strobe set it again. These are held latches turning over in the solver at the clock edges, as seeds 8 and 22 did at 2 ns before rshunt. The three decks were rerun with ngspice alone at a uniform 0.25 ns limit and nothing else changed: seed 6 over its first 12 cycles, seeds 20 and 27 over all 140. None had a latched output change while its strobe was low, and seed 20 counted 27 and 26 with β̂ 1.8 % off the fitted β (trim_ok 1), where the 0.5 ns run counted 25 and 22. A probe of seed 20 at 0.5 ns (the trim comparator's internal nodes over its first 46 cycles) shows the turn-over in the one 0.43 ns step that crosses the phase 1 edge, 15.3 ns into cycle 45: P1 goes from 0 to 1.26 V in that step, the StrongARM's regeneration nodes stay at 1.62 V and the latch's set and reset at 0 V, and the NOR latch goes from Q high to Q low with nothing driving it. The turn-overs in seeds 20 and 27 all sit at that edge. Copies of the trim latch's two outputs on 1 pF bench-only loads, which put their charge under the truncation-error control, moved seed 20's turn-over to cycle 46 and did not stop it. Fix: the trim bench puts breakpoints just before each phase 1 edge, from a repeating PWL on a node of its own (0.2 ns apart, the last 5 ns after the clock edge at 1.62 V and 3 ns at the higher supplies, since phase 1 rises 3.4 to 5.6 ns after it). ngspice restarts with short steps after a breakpoint, so no step crosses the edge whole. It costs 4 % more timepoints. With it the 30 ss_cold seeds have no latched output changing while its strobe is low, every seed meets trim_ok (β̂ within 0.01 to 3.77 % of the fitted β) and gain_cm_ok, and seeds 6, 20 and 27 count as the 0.25 ns runs did (`signoff sim` of the trim bench at ss_cold, 30 samples). The four corners count as before (26/26 at tt and ff_hot, 27/27 at ss_cold, 25/25 at ss_hot) and the convergence runs at 0.25 ns agree (doc/convergence.md). The modulator bench, whose four corners show no turn-over, keeps the uniform limit alone until its own convergence runs are repeated with the breakpoints.
+
+## Behavioural model
+
+- **Noise deck lost its operating point search.** The first OTA noise deck searched the CMFB control level by bisection with `op` in a loop and cleared the plots between steps with `destroy all`, which also removed the vectors of the search, so the control level stayed at 0 and the output common mode 0.89 V off. The deck now sweeps the control node with `dc` and takes the level where the output common mode crosses VCM, 4.8 mV off at tt.
+- **Post scripts read the wrong folder.** tools/post_comparators.py and tools/post_trim.py take their folder from SIGNOFF_DIR first, which in the model bench names the bench's own folder, so the first run stopped on a missing thresholds.txt. The model bench now sets SIGNOFF_DIR to each run's folder when it calls them.
+- **White OTA noise from the unity-gain frequency.** The first estimate sampled the OTA's white input noise with a bandwidth of π/2 · 2/3 · f_u, with f_u = 86 MHz from an .ac run on 1 pF loads, and read -86.1 dBFS at tt, which left the model at 69.6 dB. The integrator's own step settles with τ = 4.2 ns (1 % to 0.1 % of the final value), a third slower than that bandwidth says, because the switches and the summing-node capacitance are in the loop. The model now takes the bandwidth 1/(4τ) from the integrator_step deck at its corner, which gives -87.9 dBFS at tt and -86.6 dBFS at ff_hot.
+- **The fitted poles depend on the record length.** On the tt transistor trim run, INT1's pole error fitted in normal operation reads 0.0109 over 32 cycles, 0.0107 over 64 and 0.0101 over 107, and INT2's 0.0088, 0.0087 and 0.0086. The trim bench's trim_error uses the 32-cycle fit. The model fits both poles over a fixed 96 cycles so that its figures do not follow the capture length, and the leakage drop then reads about 0.3 dB higher at ff_hot than with 107 cycles. The cause of the drift is not traced, and it belongs with the unequal poles (review D1).
+- **Model SNDR short of 70 dB at ff_hot.** See signoff/pending. Noise-free, the trimmed model reads 72.8 to 74.2 dB over the corners. kT/C of Cs (-86.1 dBFS at 85 C), the OTA's flicker in band (-86.9 dBFS) and its sampled white noise (-86.6 dBFS) take it to 69.8 dB at ff_hot. The OTA noise is review D2, whose repair by design comes with the integrator repair.

@@ -130,4 +130,4 @@ Bypass is therefore not adopted. Extrapolated from these runs, it would cut a CI
 
 At the 0.5 ns limit the first 200 cycles of the modulator bench took 2.61 CPU-s a cycle at tt and 2.48 at ff_hot, with 484 timepoints a cycle (7 % rejected) and 3.4 Newton iterations a timepoint. The limit sets 390 of those timepoints, so a cycle costs 1.6 to 1.9 times the 2 ns one, while the share of device load (69 %), factor (14 %) and solve (4 %) stays as it was. The 180-cycle trim bench took 1.72 CPU-s a cycle at tt.
 
-From these rates, a sign-off run of this landing costs about 190 CPU-minutes for the four modulator runs (1130 cycles each, close to 50 CPU-minutes a run), about 140 for the 34 trim runs (140 cycles each), about 12 for the comparators bench and a few more for the block benches. That is well above the 200 CPU-minutes that two cores can finish within CI's limit, so ci_cpu stays in signoff/pending. CI prints the measured total.
+From these rates, a sign-off run costs about 190 CPU-minutes for the four modulator runs (1136 cycles each, close to 50 CPU-minutes a run on a quiet machine), about 140 for the 34 trim runs (140 cycles each), about 12 for the comparators bench and a few more for the block benches. The model bench adds about 15 CPU-minutes at each corner and as much again for its planted fault, and the logic flow about 10. That is well above the 200 CPU-minutes that two cores can finish within CI's limit, so ci_cpu stays in signoff/pending. CI prints the measured total.
