@@ -324,8 +324,8 @@ of this landing, and a finding whose fix is planned but not built is not covered
        forced only after each strobe, and the trim bench 140 cycles with a 32-cycle fit of β.
        Resolving every decision took the whole-circuit benches to a uniform 0.5 ns limit,
        which costs more than the cuts save, and no cheaper setting resolved them
-       (doc/failures.md). Not met: ci_cpu in signoff/pending (429.3 CPU-minutes in the
-       clean-clone CI of commit 90f3d42, with other runs sharing the machine).
+       (doc/failures.md). Not met: ci_cpu in signoff/pending (518.4 CPU-minutes in the
+       clean-clone CI of commit 3cafa31, with the model bench and the logic flow).
      - The CPU total that .ci/run prints for the sign-off runs and for the whole CI, and the
        profile in doc/profile.md.
    * - D-minor

@@ -73,7 +73,7 @@ The model bench (a command bench, tools/model_bench.py) makes its own block runs
 
 It then predicts N+ and N-, runs the loop for 2¹⁷ cycles at -10 dBFS with a Blackman-Harris window, once with noise and once noise-free, and prints the SNDR of V1, of Y before trim, after its own trim and with the stored trim of 27 C and 1.8 V, and the leakage drop of V1 - Ĥ(V1 - 4X) against β̂ = 0 for both trims. It writes the fitted parameters to model_parameters.json in its folder, which `make sine-model` reads. A model run takes about 12 CPU-minutes at a corner, 8 of them in the transistor trim.
 
-The figures below come from `signoff sim` runs of the model bench at the four corners on the tree of this landing (build/model_CORNER, 22:45 to 23:03 on 23 December). The OTA core and its CMFB are extracted and every other block is the schematic.
+The figures below come from `signoff sim` runs of the model bench at the four corners on the tree of commit 3cafa31 (build/model_CORNER, 22:45 to 23:03 on 23 December), and the clean-clone CI run of that commit printed the same figures. The OTA core and its CMFB are extracted and every other block is the schematic.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The model's counts agree with the transistors within one count at every corner, 
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 90f3d42 (`.ci/run`, a whole `signoff run` of both configurations), except the trim bench rows, and the clean-clone CI run of commit 5ad0cc2 gave the same figures for every row. The trim bench then gained breakpoints before each phase 1 edge, and its rows come from `signoff sim` runs of that bench at the four corners and over the 30 mismatch seeds at ss_cold (commit 686783c). The clean-clone CI run named under Simulation time repeats all of them. The OTA core and its CMFB are drawn and every bench simulates their Magic extraction. Every other block is the schematic with estimated wire loads, so signoff labels the rows "met on the schematic". The worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. The model and logic rows come from the `signoff sim` runs named under Behavioural model and Digital logic.
+The figures come from the clean-clone CI run of commit 3cafa31 (`.ci/run`, a whole `signoff run` of both configurations), which ended SIGNOFF OPEN for the modulator with 29 of 31 spec items met and both misses on the pending list, and SIGNOFF PASS for the drawn OTA. The OTA core and its CMFB are drawn and every bench simulates their Magic extraction. Every other block is the schematic with estimated wire loads, so signoff labels the rows "met on the schematic". The worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. The model and logic rows of that run equal the `signoff sim` runs named under Behavioural model and Digital logic.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
@@ -108,13 +108,13 @@ The figures come from the clean-clone CI run of commit 90f3d42 (`.ci/run`, a who
 | Phase margin, differential, lowest of φ1 and φ2 | ≥ 60° | 70.1° (ss_cold) | extracted OTA and CMFB | met |
 | Phase margin, CMFB | ≥ 45° | 94.3° (tt) | extracted OTA and CMFB | met |
 | Bias and CMFB start-up | ≤ 10 µs | 4.20 µs (ss_cold) | schematic bias, extracted OTA | met |
-| Whole circuit SNDR after its own trim, -10 dBFS, 1024 cycles, typical | ≥ 60 dB | 67.91 dB (tt) | extracted OTA, schematic elsewhere | met |
-| Whole circuit SNDR after its own trim, every corner | ≥ 60 dB | 66.38 dB (ff_hot), 67.91 to 71.64 dB elsewhere | extracted OTA, schematic elsewhere | met |
+| Whole circuit SNDR after its own trim, -10 dBFS, 1024 cycles, typical | ≥ 60 dB | 66.23 dB (tt) | extracted OTA, schematic elsewhere | met |
+| Whole circuit SNDR after its own trim, every corner | ≥ 60 dB | 66.23 dB (tt), 69.71 to 72.08 dB elsewhere | extracted OTA, schematic elsewhere | met |
 | Analog supply power | ≤ 1.2 mW | 0.379 mW (tt) | extracted OTA, schematic elsewhere | met |
 | Flash codes against the held X (own row) | 0 | 0 at every corner | extracted OTA, schematic elsewhere | met |
-| Trim estimate against the fitted pole error | ≤ 15 % | 2.84 % (ss_hot), 0.46 to 1.24 % elsewhere | extracted OTA, schematic elsewhere | met |
-| Trim yield, 30 seeds at ss_cold | ≥ 0.96 | 1 (30 of 30, within 0.01 to 3.77 %) | extracted OTA, schematic elsewhere | met |
-| Gain and CM yield, 30 seeds at ss_cold | ≥ 0.96 | 1 (gain 31.99 dB or more, CM within 22.1 mV) | extracted OTA, schematic elsewhere | met |
+| Trim estimate against the fitted pole error | ≤ 15 % | 1.87 % (ss_hot), 0.41 to 0.93 % elsewhere | extracted OTA, schematic elsewhere | met |
+| Trim yield, 30 seeds at ss_cold | ≥ 0.96 | 1 (30 of 30, within 0.09 to 3.58 %) | extracted OTA, schematic elsewhere | met |
+| Gain and CM yield, 30 seeds at ss_cold | ≥ 0.96 | 1 (gain 32.03 dB or more, CM within 22.4 mV) | extracted OTA, schematic elsewhere | met |
 | Flash outputs and trim latch changing while their strobe is low, modulator (own row) | 0 | 0 at every corner | extracted OTA, schematic elsewhere | met |
 | V1 and trim latch changing while their strobe is low, trim bench (own row) | 0 | 0 at every corner | extracted OTA, schematic elsewhere | met |
 | Trim compares against the held INT1, beyond 1.4 mV of the measured trip (own rows) | 0 | 0 at every corner, both benches | extracted OTA, schematic elsewhere | met |
@@ -130,12 +130,12 @@ The figures come from the clean-clone CI run of commit 90f3d42 (`.ci/run`, a who
 | Model N+ and N- against the transistor counts | ≤ 1 | 1 (ss_cold both, ff_hot N-) | model and transistor trim | met |
 | Model SNDR with the counts of a trim at 27 C and 1.8 V (own row) | ≥ 70 dB | 69.76 dB (ff_hot) | model | open (pending) |
 | Leakage drop with those counts (own row) | ≥ 12 dB | 12.48 dB (ff_hot) | model | met |
-| Planted model fault (trim comparator on the ±0.5 Vref taps) | model_count_plus fails | FAULT_RESULT | model and transistor trim | met |
-| Planted logic fault (counter stops one compare late) | logic_failures fails | 618 failures in the patched copy | RTL in Icarus | met |
+| Planted model fault (trim comparator on the ±0.5 Vref taps) | model_count_plus fails | caught (faults check, 3 of 3) | model and transistor trim | met |
+| Planted logic fault (counter stops one compare late) | logic_failures fails | caught (faults check) | RTL in Icarus | met |
 | Setup and hold slack of the routed logic, slow and fast corners with a 5 % derate | ≥ 0 ns | 123.63 ns and 0.136 ns | OpenROAD, sky130hd | met |
 | Router violations of the routed logic | 0 | 0 | OpenROAD, sky130hd | met |
 
-In the tt modulator bench the 1-bit output reads 62.55 dB, Y without trim 64.14 dB and Y after trim 67.91 dB, with N+ = N- = 26. The 1024-cycle record keeps few in-band bins, so these SNDR figures move by a few dB with the trajectory: at ff_hot Y after trim read 71.32 dB at the earlier 2 ns limit and reads 66.38 dB now, with the same counts.
+In the tt modulator bench the 1-bit output reads 59.54 dB, Y without trim 64.07 dB and Y after trim 66.23 dB, with N+ = N- = 26. The 1024-cycle record keeps few in-band bins, so these SNDR figures move by a few dB with the trajectory: the synchronizers moved the trim three cycles later, and with it the record, and the tt figure went from 67.91 dB to 66.23 dB with the same counts. At ss_cold Y without trim (70.71 dB) even reads above Y after trim (69.71 dB), which is why the trim's worth is read from the model.
 
 The whole-circuit benches run at a uniform 0.5 ns step limit with reltol 1e-3, xmu 0.4 and rshunt 1 TΩ. At 2 ns held latches turned over just before their strobe and the ff_hot trim counted one compare late at each sign, and no cheaper setting resolved both (doc/failures.md, "Decisions and the time step"). At 0.5 ns three of the 30 mismatch seeds still had a held latch turning over in the one step that crossed the phase 1 edge, and one of them missed trim_ok. The trim bench therefore also puts breakpoints just before each phase 1 edge, for 4 % more timepoints, and all 30 seeds then resolve every decision. `make convergence` reran the trim bench and the first 200 cycles of the modulator bench at a 0.25 ns limit at tt and ff_hot (doc/convergence.md): the same counts, no wrong flash code and no latch changing while its strobe is low in either run.
 
@@ -169,7 +169,7 @@ The second builds everything, runs the tests, runs the sign-off and prints the o
 
 The tt modulator deck holds 697 MOSFET instances, the drawn OTA and CMFB extracted and the other blocks schematic, and the sequencer runs in Icarus through ngspice's d_cosim. At the 0.5 ns limit a modulator cycle costs about 2.5 CPU-s and a trim bench cycle about 1.7, about 70 % of it in device evaluation (doc/profile.md, with the solver settings tried against it). The 1136-cycle modulator bench is the longest run of CI, 50 to 66 CPU-minutes at each corner (56 minutes at tt on this tree), and the 140-cycle trim bench runs 34 times. The model bench takes about 15 CPU-minutes a corner, with its 216-cycle transistor trim beside the block runs, and runs eight times, since its planted fault reruns it at every corner. The logic flow takes about 10 CPU-minutes. ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7.
 
-The clean-clone CI run of commit 90f3d42 (`.ci/run` with an empty HOME on this 8-core machine) ended green, SIGNOFF OPEN for the modulator with 22 of 29 items met, all misses on the pending list, and SIGNOFF PASS for the drawn OTA. It took 80.3 minutes wall and 429.3 CPU-minutes, 427.6 of them in the sign-off runs, while up to five trim runs of this work shared the machine for its last 40 minutes, so both figures are high. Its four modulator runs took 50 to 56 minutes each on one thread, 2.7 to 3.0 CPU-s a cycle. The clean-clone CI run of commit 5ad0cc2, the trim bench with its phase 1 breakpoints, ran on the otherwise idle machine and ended green with the same verdicts and figures as the tables above: 94.5 minutes wall and 507.0 CPU-minutes, 505.5 of them in the sign-off runs. Its four modulator runs took 62 to 66 minutes each on one thread, 3.3 to 3.5 CPU-s a cycle, slower than the same deck in the run before, so this machine's speed varied between the two. The project CI of the previous submission (commit c05153d) passed in 3978 s (66.3 minutes).
+The clean-clone CI run of commit 3cafa31 (`.ci/run` with an empty HOME on this 8-core machine, otherwise idle) ended green: 92.5 minutes wall and 518.4 CPU-minutes, 517.0 of them in the sign-off runs. Its four modulator runs took 54 to 56 minutes each on one thread, with the model and trim runs beside them, and the three planted faults took 14 minutes after them, most of it the model bench rerun at every corner. The clean-clone CI runs of commits 90f3d42 (80.3 minutes, 429.3 CPU-minutes, other runs sharing the machine) and 5ad0cc2 (94.5 minutes, 507.0 CPU-minutes) came before the model and the logic flow.
 
 `.ci/run` prints the CPU time of the sign-off runs and of the whole CI beside their wall time. A machine with two cores must finish CI within 120 minutes, which needs the whole run within about 200 CPU-minutes. This landing does not meet that (ci_cpu in signoff/pending).
 

@@ -94,6 +94,6 @@ The runs were made on copies of the generated decks outside the project, with ng
 
 - **Noise deck lost its operating point search.** The first OTA noise deck searched the CMFB control level by bisection with `op` in a loop and cleared the plots between steps with `destroy all`, which also removed the vectors of the search, so the control level stayed at 0 and the output common mode 0.89 V off. The deck now sweeps the control node with `dc` and takes the level where the output common mode crosses VCM, 4.8 mV off at tt.
 - **Post scripts read the wrong folder.** tools/post_comparators.py and tools/post_trim.py take their folder from SIGNOFF_DIR first, which in the model bench names the bench's own folder, so the first run stopped on a missing thresholds.txt. The model bench now sets SIGNOFF_DIR to each run's folder when it calls them.
-- **White OTA noise from the unity-gain frequency.** The first estimate sampled the OTA's white input noise with a bandwidth of π/2 · 2/3 · f_u, with f_u = 86 MHz from an .ac run on 1 pF loads, and read -86.1 dBFS at tt, which left the model at 69.6 dB. The integrator's own step settles with τ = 4.2 ns (1 % to 0.1 % of the final value), a third slower than that bandwidth says, because the switches and the summing-node capacitance are in the loop. The model now takes the bandwidth 1/(4τ) from the integrator_step deck at its corner, which gives -87.9 dBFS at tt and -86.6 dBFS at ff_hot.
+- **White OTA noise from the unity-gain frequency.** The first estimate sampled the OTA's white input noise with a bandwidth of π/2 · 2/3 · f_u, with f_u = 86 MHz from an .ac run on 1 pF loads, and read -86.1 dBFS at tt, which left the model at 69.6 dB. The integrator's own step settles with τ = 4.2 ns (1 % to 0.1 % of the final value), about 1.5 times the 2.8 ns that this bandwidth implies, because the switches and the summing-node capacitance are in the loop. The model now takes the bandwidth 1/(4τ) from the integrator_step deck at its corner, which gives -87.9 dBFS at tt and -86.6 dBFS at ff_hot.
 - **The fitted poles depend on the record length.** On the tt transistor trim run, INT1's pole error fitted in normal operation reads 0.0109 over 32 cycles, 0.0107 over 64 and 0.0101 over 107, and INT2's 0.0088, 0.0087 and 0.0086. The trim bench's trim_error uses the 32-cycle fit. The model fits both poles over a fixed 96 cycles so that its figures do not follow the capture length, and the leakage drop then reads about 0.3 dB higher at ff_hot than with 107 cycles. The cause of the drift is not traced, and it belongs with the unequal poles (review D1).
 - **Model SNDR short of 70 dB at ff_hot.** See signoff/pending. Noise-free, the trimmed model reads 72.8 to 74.2 dB over the corners. kT/C of Cs (-86.1 dBFS at 85 C), the OTA's flicker in band (-86.9 dBFS) and its sampled white noise (-86.6 dBFS) take it to 69.8 dB at ff_hot. The OTA noise is review D2, whose repair by design comes with the integrator repair.
