@@ -107,15 +107,16 @@ pending:
 	@cat signoff/pending
 
 # CONVERGENCE
-# Reruns the whole-circuit decks of a signoff sim run at a 0.25 ns step limit and compares their
-# decisions (doc/convergence.md). The modulator check covers the first 200 cycles, trim included.
+# Reruns the whole-circuit decks of a signoff sim run with a tighter step and compares their
+# decisions (doc/convergence.md): the trim bench at a 0.25 ns limit, and the first 330 cycles of
+# the modulator bench, the whole trim and over 200 normal cycles, at a uniform 0.5 ns limit.
 CONVERGENCE_CORNERS ?= tt ff_hot
 convergence: setup rtl layout
 	@for corner in $(CONVERGENCE_CORNERS); do \
 		signoff sim $(CONFIG) trim --corner $$corner --samples 0 > build/convergence_trim_$$corner.log || exit 1; \
 		$(PYTHON) tools/convergence.py trim $$corner step || exit 1; \
 		signoff sim $(CONFIG) modulator --corner $$corner --samples 0 > build/convergence_modulator_$$corner.log || exit 1; \
-		$(PYTHON) tools/convergence.py modulator $$corner step 200 || exit 1; \
+		$(PYTHON) tools/convergence.py modulator $$corner uniform 330 || exit 1; \
 	done
 
 # REVIEW RUNS R3 AND R9

@@ -97,3 +97,27 @@ def trim_compares(cycles, supply, least=8):
     held = at("o1p", HELD_OFFSET) - at("o1n", HELD_OFFSET)
     taps = at("t7", HELD_OFFSET) - at("t1", HELD_OFFSET)
     return held, taps, at("sgn", HELD_OFFSET, True), at("trimcmp", DECISION_OFFSET, True)
+
+
+# SOLVER COST
+def timepoints_per_cycle(times, period, split=None):
+    """Accepted timepoints a clock period over the whole run, and before and after a split time.
+
+    times are the solver's own points (the latches file), which start at zero.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size < 2 or not np.all(np.isfinite(times)):
+        raise ValueError("no solver timepoints")
+    if not period > 0:
+        raise ValueError(f"period {period!r} is not positive")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("solver timepoints do not increase")
+    end = times[-1]
+    whole = (times.size - 1) * period / end
+    if split is None:
+        return whole, None, None
+    if not times[0] < split < end:
+        raise ValueError(f"split {split!r} lies outside the run")
+    before = np.count_nonzero(times[1:] <= split) * period / split
+    after = np.count_nonzero(times > split) * period / (end - split)
+    return whole, before, after

@@ -13,9 +13,20 @@ asequencer [clk_d rst_n_d trim_start_d trimcmp_d]
 .model sequencer d_cosim simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/rtl/trim_sequencer_bench.vvp"]
 
-* The 0.5 ns step limit resolves every comparator decision. Coarser limits let held latches
-* turn over just before their strobe and counted the trim one or two compares late at ff_hot,
-* because the truncation-error control does not see charges of a few fC (doc/convergence.md).
+* STEP PACER
+* The trim needs steps of 0.5 ns or less throughout, for the charge it keeps over some 26
+* compares. At 1 ns the ff_hot trim counted one compare late, and at 2 ns held latches turned
+* over just before their strobe. Normal operation resolves every decision at a 1 ns limit.
+* ngspice keeps one limit for a whole run, so three 1 pF loads on 280 MHz sines, 120 degrees
+* apart, hold the truncation-error step at 0.5 ns or less until TRIM_DONE rises, and
+* then fall silent. They load no node of the IP (doc/convergence.md).
+BPACEA pacea 0 V = (1 - v(trim_done) / {vddd}) * sin(2 * pi * 280e6 * time)
+BPACEB paceb 0 V = (1 - v(trim_done) / {vddd}) * sin(2 * pi * 280e6 * time + 2 * pi / 3)
+BPACEC pacec 0 V = (1 - v(trim_done) / {vddd}) * sin(2 * pi * 280e6 * time + 4 * pi / 3)
+CPACEA pacea 0 1p
+CPACEB paceb 0 1p
+CPACEC pacec 0 1p
+
 * xmu=0.4 damps trapezoidal ringing on latched outputs after a large step.
 * rshunt=1e12 ties every node to ground through 1 TOhm, which keeps the floating
 * switched-capacitor gates from leaving the matrix badly conditioned between phases.
@@ -31,7 +42,7 @@ let cycles = 1136
 let step = period / 32
 let stop = cycles * period
 save v(xdut.xtrim.q_raw) v(xdut.p1) v(xdut.strb) v(xdut.strt) v(trimcmp) v(sgn_bridge) v(xdut.t7) v(xdut.t1) v(ten_bridge) v(th0) v(th1) v(th2) v(v1) v(th4) v(th5) v(th6) v(xdut.xp) v(xdut.xn) v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) v(charge) v(trim_fail) v(np0) v(np1) v(np2) v(np3) v(np4) v(np5) v(np6) v(np7) v(np8) v(nm0) v(nm1) v(nm2) v(nm3) v(nm4) v(nm5) v(nm6) v(nm7) v(nm8)
-tran $&step $&stop 0 0.5n
+tran $&step $&stop 0 1n
 
 * Strobes and latches on the solver's own points, where a decision and its strobe edge never
 * share an interpolated point

@@ -322,12 +322,16 @@ of this landing, and a finding whose fix is planned but not built is not covered
      - S
      - The comparators bench runs 94 cycles instead of 234 at reltol 1e-3, with short steps
        forced only after each strobe, and the trim bench 140 cycles with a 32-cycle fit of β.
-       Resolving every decision took the whole-circuit benches to a uniform 0.5 ns limit,
-       which costs more than the cuts save, and no cheaper setting resolved them
-       (doc/failures.md). Not met: ci_cpu in signoff/pending (518.4 CPU-minutes in the
-       clean-clone CI of commit 3cafa31, with the model bench and the logic flow).
-     - The CPU total that .ci/run prints for the sign-off runs and for the whole CI, and the
-       profile in doc/profile.md.
+       Resolving every decision took the whole-circuit benches to a uniform 0.5 ns limit
+       (doc/failures.md). The locked rows now start the four modulator runs first. The
+       modulator bench runs at a 1 ns limit with bench-only loads on 280 MHz sines that hold
+       its step at 0.5 ns or less until TRIM_DONE, for about 273 timepoints a cycle against
+       447. The planted faults rerun the trim bench and a model bench of about 7 CPU-minutes
+       a corner. Not met: ci_cpu in signoff/pending, since the whole-circuit runs alone need
+       about 270 CPU-minutes with every decision resolved.
+     - make convergence (the first 330 modulator cycles against a uniform 0.5 ns limit at tt
+       and ff_hot, doc/convergence.md); the CPU total and wall time that .ci/run prints, and
+       timepoints_per_cycle of the modulator bench at every corner.
    * - D-minor
      - The trim bench's flash loads were three front ends at m=2, which ngspice can drop on a
        subcircuit of the project's own and which share one mismatch draw.

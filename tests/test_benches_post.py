@@ -21,6 +21,9 @@ def test_modulator_post_reads_ideal_loop(tmp_path):
     assert figures["sndr_db"] > figures["sndr_untrimmed_db"]
     assert figures["vdda_power_mw"] == pytest.approx(0.5, rel=1e-3)
     assert figures["trim_exit_cycle"] == 40
+    # The synthetic latches sit on the capture's grid of 32 points a cycle
+    for name in ("timepoints_per_cycle", "timepoints_per_cycle_trim", "timepoints_per_cycle_normal"):
+        assert figures[name] == pytest.approx(32, abs=0.5)
 
 
 def test_failed_trim_leaves_output_uncorrected(tmp_path):

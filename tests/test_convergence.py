@@ -22,6 +22,25 @@ def test_reltol_variant_tightens_only_the_tolerance():
     assert "tran $&step $&stop 0 0.5n" in text
 
 
+PACED = """.option seed=1 reltol=1e-3
+apace trim_done pace pacer
+let cycles = 1136
+tran $&step $&stop 0 1n
+"""
+
+
+def test_uniform_variant_drops_the_pacer_and_halves_the_limit():
+    text = convergence.edit_deck(PACED, "uniform", 320)
+    assert "tran $&step $&stop 0 0.5n" in text
+    assert "* apace trim_done pace pacer" in text
+    assert "let cycles = 320" in text
+    # A deck without its pacer or its 1 ns limit fails
+    with pytest.raises(ValueError):
+        convergence.edit_deck(PACED.replace("apace", "* apace"), "uniform", 320)
+    with pytest.raises(ValueError):
+        convergence.edit_deck(DECK, "uniform", 320)
+
+
 def test_a_deck_without_the_setting_fails():
     with pytest.raises(ValueError):
         convergence.edit_deck(DECK.replace("0 0.5n", "0 2n"), "step", 200)

@@ -11,6 +11,7 @@ from analysis import capture, decisions, record, spectrum, trim  # noqa: E402
 RECORD = 1024
 TONE_BIN = 3
 OSR = 64
+PERIOD = 195.3125e-9
 # Comparator offset (3 sigma) plus kickback, in volts on X
 CODE_ALLOWANCE = 0.015
 
@@ -67,6 +68,14 @@ def main(folder):
     print(f"sndr_one_bit_db = {one_bit:.2f}")
     print(f"sndr_untrimmed_db = {untrimmed:.2f}")
     print(f"vdda_power_mw = {power_mw:.4f}")
+
+    # Solver cost, split where the trim hands over to normal operation
+    exit_time = columns["time"][cycles.first + capture.POINTS_PER_CYCLE * exit_cycle]
+    whole, in_trim, after_trim = record.timepoints_per_cycle(record.latches(folder)["time"], PERIOD,
+                                                             exit_time)
+    print(f"timepoints_per_cycle = {whole:.1f}")
+    print(f"timepoints_per_cycle_trim = {in_trim:.1f}")
+    print(f"timepoints_per_cycle_normal = {after_trim:.1f}")
     np.savetxt(Path(folder) / "output.txt", np.column_stack([output, msb, held_x]),
                header="y v1 x_held")
     if errors or never:

@@ -131,3 +131,19 @@ Bypass is therefore not adopted. Extrapolated from these runs, it would cut a CI
 At the 0.5 ns limit the first 200 cycles of the modulator bench took 2.61 CPU-s a cycle at tt and 2.48 at ff_hot, with 484 timepoints a cycle (7 % rejected) and 3.4 Newton iterations a timepoint. The limit sets 390 of those timepoints, so a cycle costs 1.6 to 1.9 times the 2 ns one, while the share of device load (69 %), factor (14 %) and solve (4 %) stays as it was. The 180-cycle trim bench took 1.72 CPU-s a cycle at tt.
 
 From these rates, a sign-off run costs about 190 CPU-minutes for the four modulator runs (1136 cycles each, close to 50 CPU-minutes a run on a quiet machine), about 140 for the 34 trim runs (140 cycles each), about 12 for the comparators bench and a few more for the block benches. The model bench adds about 15 CPU-minutes at each corner and as much again for its planted fault, and the logic flow about 10. That is well above the 200 CPU-minutes that two cores can finish within CI's limit, so ci_cpu stays in signoff/pending. CI prints the measured total.
+
+## Step pacer through the trim
+
+The trim needs the 0.5 ns limit for the charge that INT1 keeps over its compares, and normal operation resolves every decision at 1 ns (doc/convergence.md). ngspice keeps one limit for a whole run, so the modulator bench runs at a 1 ns limit and holds the step at 0.5 ns or less through the trim with a truncation-error pacer: 1 pF loads on sine sources whose amplitude falls to zero when TRIM_DONE rises. The charge of a sine on a capacitor sets a step of roughly 0.7/ω wherever its third derivative is large, and nowhere near its peaks, so several sines out of phase are needed. We sized the pacer on a toy deck (an RC on the clock, 1 ns limit, reltol 1e-3, xtrtol 7), over 1.9 µs with the pacer on:
+
+| Pacer | Mean step | Largest step | Timepoints a cycle |
+|---|---|---|---|
+| Two sines 90 degrees apart, 255 MHz | 0.469 ns | 0.568 ns | 416 |
+| Two sines 90 degrees apart, 290 MHz | 0.414 ns | 0.496 ns | 472 |
+| Two sines 90 degrees apart, 300 MHz | 0.401 ns | 0.469 ns | 487 |
+| Three sines 120 degrees apart, 255 MHz | 0.477 ns | 0.556 ns | 409 |
+| Three sines 120 degrees apart, 270 MHz | 0.452 ns | 0.522 ns | 432 |
+
+The bench uses three sines at 280 MHz. On the first 330 cycles of the tt and ff_hot modulator decks (ngspice alone on copies of the `signoff sim` decks, with other runs sharing the machine) the trim ended at cycle 75 and took 490 and 487 timepoints a cycle, its longest step was 0.5 ns or less, and normal operation took 259 and 256 at the 1 ns limit. The first 140 cycles of the trim bench at 0.5 ns took 469 timepoints a cycle in the trim, so the pacer costs about 4 % more points there than the uniform limit. Over the 1136-cycle bench that comes to about 273 timepoints a cycle against 447.
+
+The trim bench keeps its uniform 0.5 ns limit. Its 32-cycle fit of β after the trim is the reference of trim_error, and at tt the same pacer with a 1 ns limit after TRIM_DONE moved that fit by 0.23 % and the held output common mode by 2.6 mV, for 14 % fewer timepoints.
