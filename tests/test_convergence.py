@@ -23,7 +23,10 @@ def test_reltol_variant_tightens_only_the_tolerance():
 
 
 PACED = """.option seed=1 reltol=1e-3
-apace trim_done pace pacer
+BPACEA pacea 0 V = (1 - v(trim_done) / {vddd}) * sin(2 * pi * 280e6 * time)
+BPACEB paceb 0 V = (1 - v(trim_done) / {vddd}) * sin(2 * pi * 280e6 * time + 2 * pi / 3)
+BPACEC pacec 0 V = (1 - v(trim_done) / {vddd}) * sin(2 * pi * 280e6 * time + 4 * pi / 3)
+CPACEA pacea 0 1p
 let cycles = 1136
 tran $&step $&stop 0 1n
 """
@@ -32,11 +35,11 @@ tran $&step $&stop 0 1n
 def test_uniform_variant_drops_the_pacer_and_halves_the_limit():
     text = convergence.edit_deck(PACED, "uniform", 320)
     assert "tran $&step $&stop 0 0.5n" in text
-    assert "* apace trim_done pace pacer" in text
+    assert text.count("\n* BPACE") == 3 and "\nCPACEA pacea 0 1p" in text
     assert "let cycles = 320" in text
-    # A deck without its pacer or its 1 ns limit fails
+    # A deck with a pacer source missing, or without its 1 ns limit, fails
     with pytest.raises(ValueError):
-        convergence.edit_deck(PACED.replace("apace", "* apace"), "uniform", 320)
+        convergence.edit_deck(PACED.replace("BPACEB", "* BPACEB"), "uniform", 320)
     with pytest.raises(ValueError):
         convergence.edit_deck(DECK, "uniform", 320)
 

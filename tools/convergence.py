@@ -51,20 +51,21 @@ solver's accepted points a clock period over the cycles compared.
 
 def edit_deck(text, variant, cycles):
     """The reference deck with the variant's solver setting and record length."""
-    substitutions = [(r"let cycles = \d+", f"let cycles = {cycles}")]
+    substitutions = [(r"let cycles = \d+", f"let cycles = {cycles}", 1)]
     if variant == "step":
-        substitutions.append((r"(tran \$&step \$&stop 0 )0.5n", r"\g<1>0.25n"))
+        substitutions.append((r"(tran \$&step \$&stop 0 )0.5n", r"\g<1>0.25n", 1))
     elif variant == "uniform":
-        substitutions.append((r"(tran \$&step \$&stop 0 )1n", r"\g<1>0.5n"))
-        substitutions.append((r"(?m)^(apace .*)$", r"* \g<1>"))
+        substitutions.append((r"(tran \$&step \$&stop 0 )1n", r"\g<1>0.5n", 1))
+        # The pacer's three sine sources, each left with a 1 pF load on a silent node
+        substitutions.append((r"(?m)^(BPACE[ABC] .*)$", r"* \g<1>", 3))
     elif variant == "reltol":
-        substitutions.append((r"(\.option seed=\d+ reltol=)1e-3", r"\g<1>1e-4"))
+        substitutions.append((r"(\.option seed=\d+ reltol=)1e-3", r"\g<1>1e-4", 1))
     else:
         raise ValueError(f"unknown variant {variant!r}")
-    for pattern, replacement in substitutions:
+    for pattern, replacement, expected in substitutions:
         text, made = re.subn(pattern, replacement, text)
-        if made != 1:
-            raise ValueError(f"deck holds {made} matches of {pattern!r}, not one")
+        if made != expected:
+            raise ValueError(f"deck holds {made} matches of {pattern!r}, not {expected}")
     return text
 
 
