@@ -107,6 +107,16 @@ def test_trim_post_flags_wrong_counts(tmp_path, counts):
     assert figures["trim_ok"] == 0
 
 
+def test_trim_still_running_at_the_end_reads_a_full_error(tmp_path):
+    synthetic_capture.write(tmp_path / "capture.txt", count_plus=60, count_minus=60,
+                            trim_cycles=260, cycles=200)
+    code, figures, error = run_post("post_trim.py", tmp_path)
+    assert code == 0, error
+    assert figures["beta_error_pct"] == 100 and figures["trim_ok"] == 0
+    assert "still running" in error
+    assert "gain_cm_ok" not in figures and "n_minus" not in figures
+
+
 def test_capture_grid_is_checked(tmp_path):
     columns = synthetic_capture.write(tmp_path / "capture.txt")
     columns["p1"][200:240] = 0.0

@@ -21,6 +21,20 @@ def main(folder):
     columns = capture.read(Path(folder) / "capture.txt")
     cycles = capture.Cycles(columns)
 
+    # UNFINISHED TRIM
+    # A trim still running when the capture ends has given no counts, and the corrector holds
+    # its estimate at zero until the trim ends, so the estimate is 100 % off any pole error.
+    # Nothing of normal operation is left to judge.
+    ten = cycles.logic("ten", record.DECISION_OFFSET, supply=supply)
+    if ten.any() and ten[-1]:
+        strobe_low = decisions.comparator_changes(record.latches(folder), ["v1"], supply)
+        print(f"strobe_low_changes = {strobe_low}")
+        print("beta_error_pct = 100.000")
+        print("trim_ok = 0")
+        print(f"the trim was still running when the capture ended after {cycles.count} cycles",
+              file=sys.stderr)
+        return
+
     start, exit_cycle = record.normal_start(cycles, supply)
     if start + FIT_CYCLES > cycles.count:
         raise SystemExit(f"capture holds {cycles.count} cycles, the fit needs {start + FIT_CYCLES}")
