@@ -40,10 +40,10 @@ def test_a_log_without_figures_fails():
         model_bench.figures("Error: measure failed\n", "deck")
 
 
-def test_compose_refuses_a_missing_replacement(tmp_path):
-    with pytest.raises(SystemExit):
-        model_bench.compose("benches/trim.spice", tmp_path, "header.spice", "cells.spice", "trim",
-                            {"let cycles = 999": "let cycles = 1"})
+def test_the_transistor_trim_keeps_the_trim_bench_length(tmp_path):
+    deck = model_bench.compose("benches/trim.spice", tmp_path, "h.spice", "c.spice", "trim")
+    own = (model_bench.ROOT / "benches/trim.spice").read_text()
+    assert "let cycles = 140" in own and "let cycles = 140" in deck.read_text()
 
 
 def test_compose_puts_header_and_netlist_after_the_title(tmp_path):
@@ -61,3 +61,44 @@ def test_predicted_counts_add_the_comparator_error_to_the_taps(sign):
     counts = model_bench.predicted_counts(runs, 0.375, shifted)
     expected = 32 if sign > 0 else 34
     assert counts == {"plus": expected, "minus": expected}
+
+
+def block_runs(tmp_path, monkeypatch, refusal=None):
+    calls = []
+    monkeypatch.setattr(model_bench, "run", lambda body, name, *rest: calls.append(name))
+
+    def thresholds(folder, supply, logic_supply):
+        if refusal is not None:
+            raise SystemExit(refusal)
+        return None, {}
+
+    monkeypatch.setattr(model_bench, "comparator_thresholds", thresholds)
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    return calls, lambda: model_bench.simulate_blocks(tmp_path, header, "cells.spice", 1.8, 1.8)
+
+
+def test_block_runs_go_one_at_a_time_with_the_trim_last(tmp_path, monkeypatch):
+    calls, simulate = block_runs(tmp_path, monkeypatch)
+    seconds = simulate()
+    assert calls[0] == "thresholds" and calls[-1] == "trim" and len(calls) == 6
+    assert set(seconds) == set(calls)
+    assert (tmp_path / "cpu_seconds.json").exists()
+
+
+def test_a_comparator_fault_stops_the_bench_before_the_longer_runs(tmp_path, monkeypatch):
+    calls, simulate = block_runs(tmp_path, monkeypatch, "comparator 0 of flash m: no trip")
+    with pytest.raises(SystemExit):
+        simulate()
+    assert calls == ["thresholds"]
+
+
+def test_the_thresholds_deck_keeps_the_ramps_of_the_comparators_bench():
+    own = (model_bench.ROOT / "benches/model/thresholds.spice").read_text()
+    shared = (model_bench.ROOT / "benches/comparators.spice").read_text()
+    for source in ("vxp ", "vxn ", "vinp_mid ", "vinn_mid ", "vsgn ", "vcomb ", "vstrobe_flash ",
+                   "vstrobe_trim ", "tran "):
+        ours = own[own.index(source):].split("\n")
+        theirs = shared[shared.index(source):].split("\n")
+        length = 1 + next(k for k, line in enumerate(ours[1:]) if not line.startswith("+"))
+        assert ours[:length] == theirs[:length], source

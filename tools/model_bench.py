@@ -2,9 +2,9 @@
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from analysis import capture, record, spectrum, trim as transistor_trim  # noqa: E402
 from model import integrator, modulator, noise, trim  # noqa: E402
+from tools import post_comparators  # noqa: E402
 
 CYCLES = 2 ** 17
 TONE_BIN = 167
@@ -24,11 +25,9 @@ BAND = (20.0, RATE / (2 * OSR))
 SEED = 130
 PRESET = 4
 SAMPLING_PF = 1.0
-# The transistor trim runs long enough to finish with counts up to about 70 and still fit the
-# poles, so that a count far from the model's prints as a figure
-TRIM_CYCLES = 216
-FIT_CYCLES = 96
-SHORTEST_FIT = 32
+# Both poles are fitted over the 32 normal cycles that the trim bench itself fits, which its
+# 140 cycles leave room for with counts up to about five above the nominal 26
+FIT_CYCLES = 32
 STORED_TEMP = 27
 STORED_SUPPLY = 1.8
 
@@ -39,13 +38,8 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re
 
 
 # DECKS
-def compose(body, folder, header, netlist, name, replace=None):
-    text = (ROOT / body).read_text()
-    for old, new in (replace or {}).items():
-        if old not in text:
-            raise SystemExit(f"{body}: no line {old!r} to replace")
-        text = text.replace(old, new)
-    lines = text.splitlines()
+def compose(body, folder, header, netlist, name):
+    lines = (ROOT / body).read_text().splitlines()
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:], ""])
     deck = folder / f"{name}.spice"
     deck.write_text(text.replace("$ROOT", str(ROOT)))
@@ -98,10 +92,10 @@ def post(script, folder):
     return figures(result.stdout, script)
 
 
-def run(body, name, header, netlist, work, replace=None):
+def run(body, name, header, netlist, work):
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = compose(body, folder, header, netlist, name, replace)
+    deck = compose(body, folder, header, netlist, name)
     return folder, simulate(deck, folder)
 
 
@@ -120,6 +114,23 @@ def discharges(folder):
     return runs, taps
 
 
+def comparator_thresholds(folder, supply, logic_supply):
+    """Flash trip points, and the trim comparator's trip points less its taps, in volts."""
+    columns = capture.read(folder / "thresholds.txt")
+    for name, values in columns.items():
+        if not np.all(np.isfinite(values)):
+            raise SystemExit(f"{folder}: {name} holds non-finite samples")
+    cycles = capture.Cycles(columns)
+    needed = post_comparators.FIRST_CYCLE + max(7 * post_comparators.FLASH_STROBES,
+                                                2 * post_comparators.TRIM_STROBES)
+    if cycles.count < needed:
+        raise SystemExit(f"{folder}: record holds {cycles.count} cycles, the ramps need {needed}")
+    flash = post_comparators.flash_thresholds(cycles, "m", supply)
+    plus, minus = post_comparators.trim_thresholds(cycles, "mid", logic_supply)
+    taps = post_comparators.average(columns, "taps")
+    return flash, {"plus": plus - taps, "minus": minus + taps}
+
+
 def predicted_counts(runs, taps, thresholds):
     counts = {}
     for sign, polarity in (("plus", 1), ("minus", -1)):
@@ -132,11 +143,13 @@ def predicted_counts(runs, taps, thresholds):
 def normal_operation(folder, supply, curvature):
     """Both integrators fitted on the transistor trim run's normal cycles."""
     cycles = capture.Cycles(capture.read(folder / "capture.txt"))
-    start, _ = record.normal_start(cycles, supply)
-    # A trim far off its nominal counts leaves fewer cycles, and the fit then takes what is left
-    length = min(FIT_CYCLES, cycles.count - start)
-    if length < SHORTEST_FIT:
-        raise SystemExit(f"capture holds {cycles.count} cycles, the pole fit needs {start + SHORTEST_FIT}")
+    try:
+        start, _ = record.normal_start(cycles, supply)
+    except ValueError as error:
+        raise SystemExit(f"{folder}: no normal operation to fit, {error}")
+    length = FIT_CYCLES
+    if start + length > cycles.count:
+        raise SystemExit(f"capture holds {cycles.count} cycles, the pole fit needs {start + length}")
     held1 = cycles.difference("o1p", "o1n", record.HELD_OFFSET, start, length)
     held2 = cycles.difference("xp", "xn", record.HELD_OFFSET, start, length)
     inputs = cycles.difference("inp", "inn", record.HELD_OFFSET, start, length)
@@ -201,35 +214,46 @@ def sndr(output):
     return spectrum.sndr_db(output, TONE_BIN, OSR, window="blackmanharris")
 
 
-def simulate_blocks(work, header, netlist):
-    """Every block run of the model bench, each in a folder of its own under work. The transistor
-    trim takes longer than all the others together, so it runs beside them."""
-    def blocks():
-        run("benches/model/discharge.spice", "discharge", header, netlist, work)
-        run("benches/comparators.spice", "comparators", header, netlist, work)
-        run("benches/model/ota_noise.spice", "ota_noise", header, netlist, work)
-        run("benches/integrator_step.spice", "integrator_step", header, netlist, work)
-        run("benches/model/discharge.spice", "discharge_stored", stored_header(header, work),
-            netlist, work)
+def children_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
-    def transistor_trim():
-        run("benches/trim.spice", "trim", header, netlist, work,
-            {"let cycles = 140": f"let cycles = {TRIM_CYCLES}"})
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        for job in [pool.submit(transistor_trim), pool.submit(blocks)]:
-            job.result()
+def simulate_blocks(work, header, netlist, supply, logic_supply):
+    """Every block run of the model bench, one at a time, each in a folder of its own under work.
+    Returns the CPU seconds of each run."""
+    runs = [("thresholds", "benches/model/thresholds.spice", header),
+            ("discharge", "benches/model/discharge.spice", header),
+            ("discharge_stored", "benches/model/discharge.spice", stored_header(header, work)),
+            ("ota_noise", "benches/model/ota_noise.spice", header),
+            ("integrator_step", "benches/integrator_step.spice", header),
+            ("trim", "benches/trim.spice", header)]
+    seconds = {}
+    for name, body, run_header in runs:
+        before = children_cpu_seconds()
+        run(body, name, run_header, netlist, work)
+        seconds[name] = children_cpu_seconds() - before
+        print(f"{name} took {seconds[name]:.1f} CPU-s", file=sys.stderr, flush=True)
+
+        # A wrong ladder or comparator stops the bench here, before the longer runs
+        if name == "thresholds":
+            comparator_thresholds(work / name, supply, logic_supply)
+    (work / "cpu_seconds.json").write_text(json.dumps(seconds, indent=2) + "\n")
+    return seconds
 
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
-    simulate_blocks(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    report(work, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    supply = float(os.environ["SIGNOFF_VDD"])
+    logic_supply = float(os.environ.get("SIGNOFF_VDDD", supply))
+    simulate_blocks(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], supply,
+                    logic_supply)
+    report(work, supply, logic_supply, float(os.environ["SIGNOFF_TEMP"]))
 
 
-def report(work, supply, temperature):
+def report(work, supply, logic_supply, temperature):
     runs, taps = discharges(work / "discharge")
-    comparators = post("tools/post_comparators.py", work / "comparators")
+    flash, thresholds = comparator_thresholds(work / "thresholds", supply, logic_supply)
     parts = ota_noise(work / "ota_noise", work / "integrator_step", temperature)
     amplifier = figures((work / "ota_noise" / "ota_noise.log").read_text(), "ota_noise")
     stored_runs, stored_taps = discharges(work / "discharge_stored")
@@ -237,9 +261,6 @@ def report(work, supply, temperature):
     transistor = transistor_figures(trim_folder, supply)
 
     # MODEL PARAMETERS
-    thresholds = {"plus": 1e-3 * comparators["trim_threshold_plus_error_mv"],
-                  "minus": 1e-3 * comparators["trim_threshold_minus_error_mv"]}
-    flash = 1e-3 * np.array([comparators[f"flash_threshold_mv_m{k}"] for k in range(7)])
     counts = predicted_counts(runs, taps, thresholds)
     stored_counts = predicted_counts(stored_runs, stored_taps, thresholds)
     curvature = 0.5 * (runs["plus"][1].curvature + runs["minus"][1].curvature)
