@@ -93,12 +93,18 @@ def test_a_comparator_fault_stops_the_bench_before_the_longer_runs(tmp_path, mon
     assert calls == ["thresholds"]
 
 
+def source_lines(text, name):
+    """A source's element line from its values on, with its continuation lines."""
+    lines = text[text.index(f"\n{name} ") + 1:].split("\n")
+    length = 1 + next(k for k, line in enumerate(lines[1:]) if not line.startswith("+"))
+    first = lines[0]
+    return [first[first.index("(") if "(" in first else len(name):], *lines[1:length]]
+
+
 def test_the_thresholds_deck_keeps_the_ramps_of_the_comparators_bench():
     own = (model_bench.ROOT / "benches/model/thresholds.spice").read_text()
     shared = (model_bench.ROOT / "benches/comparators.spice").read_text()
-    for source in ("vxp ", "vxn ", "vinp_mid ", "vinn_mid ", "vsgn ", "vcomb ", "vstrobe_flash ",
-                   "vstrobe_trim ", "tran "):
-        ours = own[own.index(source):].split("\n")
-        theirs = shared[shared.index(source):].split("\n")
-        length = 1 + next(k for k, line in enumerate(ours[1:]) if not line.startswith("+"))
-        assert ours[:length] == theirs[:length], source
+    for name in ("vxp", "vxn", "vinp_mid", "vinn_mid", "vsgn", "vcomb", "vstrobe_flash",
+                 "vstrobe_trim", "vp1", "vp2", "r_xp", "c_xp"):
+        assert source_lines(own, name) == source_lines(shared, name), name
+    assert "\ntran 6.103515625n 18.36u 0 5n\n" in own and "\ntran 6.103515625n 18.36u 0 5n\n" in shared

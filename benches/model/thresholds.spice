@@ -21,6 +21,16 @@ r_refp refp_src refp 50
 r_refn refn_src refn 50
 xladder refp refn t1 t2 t3 t4 t5 t6 t7 ladder
 
+* RAMP CENTRES
+* An unloaded copy of the ladder on sources of its own moves every ramp by as much as its taps
+* stand off their nominal levels, so that each trip point is read wherever the ladder puts it.
+* The copy draws no kickback from the front ends.
+vrefp_copy refp_copy_src 0 1.15
+vrefn_copy refn_copy_src 0 0.65
+r_refp_copy refp_copy_src refp_copy 50
+r_refn_copy refn_copy_src refn_copy 50
+xladder_copy refp_copy refn_copy c1 c2 c3 c4 c5 c6 c7 ladder
+
 * CLOCKS
 * Phase 1 is high from 2.8 ns to 95.7 ns of each period and phase 2 from 100.5 ns to 193.3 ns.
 * The flash strobe rises 30 ns into phase 1, as the clock generator's ramp gives it, and the trim
@@ -55,14 +65,33 @@ r_comb comb 0 1k
 * below to 6 mV above (k - 3) 124.375 mV, a quarter of the 497.5 mV that reaches the ladder. The
 * ramp jumps to the next threshold 150 ns into phase 2. The source is the second integrator's
 * held output, 2 kOhm with 1 pF.
-vxp xp_src 0 pwl(0.0000n 0.710242 541.6250n 0.710242 3079.6875n 0.716740 3080.6875n 0.772430
+vxp xp_ramp 0 pwl(0.0000n 0.710242 541.6250n 0.710242 3079.6875n 0.716740 3080.6875n 0.772430
 + 5618.7500n 0.778927 5619.7500n 0.834617 8157.8125n 0.841115 8158.8125n 0.896805
 + 10696.8750n 0.903302 10697.8750n 0.958992 13235.9375n 0.965490 13236.9375n 1.021180
 + 15775.0000n 1.027677 15776.0000n 1.083367 18314.0625n 1.089865)
-vxn xn_src 0 pwl(0.0000n 1.089758 541.6250n 1.089758 3079.6875n 1.083260 3080.6875n 1.027570
+vxn xn_ramp 0 pwl(0.0000n 1.089758 541.6250n 1.089758 3079.6875n 1.083260 3080.6875n 1.027570
 + 5618.7500n 1.021073 5619.7500n 0.965383 8157.8125n 0.958885 8158.8125n 0.903195
 + 10696.8750n 0.896698 10697.8750n 0.841008 13235.9375n 0.834510 13236.9375n 0.778820
 + 15775.0000n 0.772323 15776.0000n 0.716633 18314.0625n 0.710135)
+* Each threshold's ramp moves with its own pair of taps
+bxp xp_src xp_ramp v = 0.5 * (
++ time < 3080.1875e-9 ? v(c1) - v(c7) + 0.373125 :
++ time < 5619.25e-9 ? v(c2) - v(c6) + 0.24875 :
++ time < 8158.3125e-9 ? v(c3) - v(c5) + 0.124375 :
++ time < 10697.375e-9 ? 0 :
++ time < 13236.4375e-9 ? v(c5) - v(c3) - 0.124375 :
++ time < 15775.5e-9 ? v(c6) - v(c2) - 0.24875 :
++ v(c7) - v(c1) - 0.373125
++ )
+bxn xn_src xn_ramp v = -0.5 * (
++ time < 3080.1875e-9 ? v(c1) - v(c7) + 0.373125 :
++ time < 5619.25e-9 ? v(c2) - v(c6) + 0.24875 :
++ time < 8158.3125e-9 ? v(c3) - v(c5) + 0.124375 :
++ time < 10697.375e-9 ? 0 :
++ time < 13236.4375e-9 ? v(c5) - v(c3) - 0.124375 :
++ time < 15775.5e-9 ? v(c6) - v(c2) - 0.24875 :
++ v(c7) - v(c1) - 0.373125
++ )
 r_xp xp_src xp 2k
 r_xn xn_src xn 2k
 c_xp xp 0 1p
@@ -82,11 +111,18 @@ c_thm6 thm6 0 30f
 * TRIM COMPARATOR INPUT
 * From cycle 3, 41 strobes with SGN at 0 and then 41 with SGN at 1, with |INP - INN| falling
 * 0.3 mV a strobe from 6 mV above to 6 mV below 373.125 mV. SGN steps 150 ns into phase 2.
-vinp_mid inp_mid_src 0 pwl(0.0000n 1.089639 541.6250n 1.089639 8548.4375n 1.083490
+vinp_mid inp_mid_ramp 0 pwl(0.0000n 1.089639 541.6250n 1.089639 8548.4375n 1.083490
 + 8549.4375n 0.710361 16556.2500n 0.716510)
-vinn_mid inn_mid_src 0 pwl(0.0000n 0.710361 541.6250n 0.710361 8548.4375n 0.716510
+vinn_mid inn_mid_ramp 0 pwl(0.0000n 0.710361 541.6250n 0.710361 8548.4375n 0.716510
 + 8549.4375n 1.089639 16556.2500n 1.083490)
 vsgn sgn_src 0 pwl(0 0 8548.4375n 0 8549.4375n {vddd})
+* Both ramps move with the taps
+binp_mid inp_mid_src inp_mid_ramp v = 0.5 * (
++ (time < 8548.9375e-9 ? 1 : -1) * (v(c7) - v(c1) - 0.373125)
++ )
+binn_mid inn_mid_src inn_mid_ramp v = -0.5 * (
++ (time < 8548.9375e-9 ? 1 : -1) * (v(c7) - v(c1) - 0.373125)
++ )
 vvcm_mid vcm_mid_src 0 0.9
 r_inp_mid inp_mid_src inp_mid 2k
 r_inn_mid inn_mid_src inn_mid 2k
