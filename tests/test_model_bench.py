@@ -63,7 +63,7 @@ def test_predicted_counts_add_the_comparator_error_to_the_taps(sign):
     assert counts == {"plus": expected, "minus": expected}
 
 
-def block_runs(tmp_path, monkeypatch, refusal=None):
+def block_runs(tmp_path, monkeypatch, refusal=None, header_text=HEADER):
     calls = []
     monkeypatch.setattr(model_bench, "run", lambda body, name, *rest: calls.append(name))
 
@@ -74,16 +74,23 @@ def block_runs(tmp_path, monkeypatch, refusal=None):
 
     monkeypatch.setattr(model_bench, "comparator_thresholds", thresholds)
     header = tmp_path / "header.spice"
-    header.write_text(HEADER)
+    header.write_text(header_text)
     return calls, lambda: model_bench.simulate_blocks(tmp_path, header, "cells.spice", 1.8, 1.8)
 
 
 def test_block_runs_go_one_at_a_time_with_the_trim_last(tmp_path, monkeypatch):
     calls, simulate = block_runs(tmp_path, monkeypatch)
-    seconds = simulate()
+    seconds, stored = simulate()
     assert calls[0] == "thresholds" and calls[-1] == "trim" and len(calls) == 6
-    assert set(seconds) == set(calls)
+    assert set(seconds) == set(calls) and stored == "discharge_stored"
     assert (tmp_path / "cpu_seconds.json").exists()
+
+
+def test_a_corner_at_the_production_trim_runs_its_discharge_once(tmp_path, monkeypatch):
+    typical = HEADER.replace("-40", "27").replace("1.62", "1.8")
+    calls, simulate = block_runs(tmp_path, monkeypatch, header_text=typical)
+    _, stored = simulate()
+    assert stored == "discharge" and "discharge_stored" not in calls and len(calls) == 5
 
 
 def test_a_comparator_fault_stops_the_bench_before_the_longer_runs(tmp_path, monkeypatch):

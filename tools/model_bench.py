@@ -221,13 +221,19 @@ def children_cpu_seconds():
 
 def simulate_blocks(work, header, netlist, supply, logic_supply):
     """Every block run of the model bench, one at a time, each in a folder of its own under work.
-    Returns the CPU seconds of each run."""
+    Returns the CPU seconds of each run and the folder of the production trim's discharge."""
     runs = [("thresholds", "benches/model/thresholds.spice", header),
-            ("discharge", "benches/model/discharge.spice", header),
-            ("discharge_stored", "benches/model/discharge.spice", stored_header(header, work)),
-            ("ota_noise", "benches/model/ota_noise.spice", header),
-            ("integrator_step", "benches/integrator_step.spice", header),
-            ("trim", "benches/trim.spice", header)]
+            ("discharge", "benches/model/discharge.spice", header)]
+
+    # A corner at 27 C and 1.8 V has already run the production trim's discharge
+    stored = stored_header(header, work)
+    stored_name = "discharge" if stored.read_text() == Path(header).read_text() else "discharge_stored"
+    if stored_name != "discharge":
+        runs.append(("discharge_stored", "benches/model/discharge.spice", stored))
+
+    runs += [("ota_noise", "benches/model/ota_noise.spice", header),
+             ("integrator_step", "benches/integrator_step.spice", header),
+             ("trim", "benches/trim.spice", header)]
     seconds = {}
     for name, body, run_header in runs:
         before = children_cpu_seconds()
@@ -239,24 +245,24 @@ def simulate_blocks(work, header, netlist, supply, logic_supply):
         if name == "thresholds":
             comparator_thresholds(work / name, supply, logic_supply)
     (work / "cpu_seconds.json").write_text(json.dumps(seconds, indent=2) + "\n")
-    return seconds
+    return seconds, stored_name
 
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     logic_supply = float(os.environ.get("SIGNOFF_VDDD", supply))
-    simulate_blocks(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], supply,
-                    logic_supply)
-    report(work, supply, logic_supply, float(os.environ["SIGNOFF_TEMP"]))
+    _, stored_name = simulate_blocks(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                     supply, logic_supply)
+    report(work, supply, logic_supply, float(os.environ["SIGNOFF_TEMP"]), stored_name)
 
 
-def report(work, supply, logic_supply, temperature):
+def report(work, supply, logic_supply, temperature, stored_name):
     runs, taps = discharges(work / "discharge")
     flash, thresholds = comparator_thresholds(work / "thresholds", supply, logic_supply)
     parts = ota_noise(work / "ota_noise", work / "integrator_step", temperature)
     amplifier = figures((work / "ota_noise" / "ota_noise.log").read_text(), "ota_noise")
-    stored_runs, stored_taps = discharges(work / "discharge_stored")
+    stored_runs, stored_taps = discharges(work / stored_name)
     trim_folder = work / "trim"
     transistor = transistor_figures(trim_folder, supply)
 
