@@ -365,3 +365,46 @@ of this landing, and a finding whose fix is planned but not built is not covered
      - Transistor figures are compared with the ideal loop at the same β over several record
        phases, never with one record.
      - Not covered yet.
+
+Review of the model landing
+---------------------------
+
+Finding M4 and the minor point on the model bench's two processes. Status is that of this
+branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Item
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - M4
+     - The planted model fault (trim comparator on the ±0.5 Vref taps) changes only the
+       modulator top, which no block deck of the model includes. model_count_plus failed on
+       the transistor trim inside the model bench, no model figure moved, and the rerun of the
+       whole model bench at four corners cost about 60 CPU-minutes.
+     - S
+     - The half-taps fault is judged on trim_error. A trim still running when the 140-cycle
+       trim bench ends reads beta_error_pct = 100, since the corrector holds β̂ at zero until
+       the trim ends. A second fault exchanges REFP and T7 in the ladder's port list, which the
+       model reads through its thresholds and discharge runs. The model's thresholds deck
+       centres each ramp on the taps of an unloaded ladder copy, so that a misplaced tap is
+       read and not refused. The model bench runs one deck at a time, its transistor trim at
+       140 cycles with a 32-cycle pole fit, and its thresholds from a deck with only the flash
+       and trim comparator that it reads.
+     - faults check (not run on this branch, since it reruns the whole clean spec).
+       `signoff sim` on patched copies at the four corners: trim_error reads 100 % with the
+       half-taps patch, and leakage_drop reads -1.63 to -0.59 dB with the ladder patch, with
+       the model and the transistors counting 13 or 14, against 14.22 to 16.17 dB without it
+       (doc/failures.md)
+   * - M-minor
+     - The model bench ran its transistor trim beside the other block runs, two ngspice
+       processes in one sign-off job.
+     - M
+     - One block run at a time, with the CPU time of each written to cpu_seconds.json in the
+       bench's folder.
+     - model bench at the four corners (6.6 to 8.5 CPU-minutes a corner with other runs on the
+       machine, against 14.2 at tt before)

@@ -29,8 +29,8 @@ def main(image, logs):
     names = list(runs)
     place = range(len(names))
     series = (("transistor_beta_fit", "β1, 32-cycle fit of the trim bench", "o"),
-              ("beta1", "β1, 96-cycle fit", "v"),
-              ("beta2", "β2, 96-cycle fit", "s"),
+              ("beta1", "β1, model's 32-cycle fit", "v"),
+              ("beta2", "β2, model's 32-cycle fit", "s"),
               ("transistor_beta_estimate", "β̂ of the transistor counts", "x"),
               ("beta_estimate", "β̂ of the model's counts", "+"))
     for key, label, marker in series:

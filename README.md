@@ -60,39 +60,41 @@ HOST_DATA and HOST_SELECT are not synchronized. They must be steady while HOST_W
 
 The model (model/) is the loop's difference equations in Python: two leaky integrators v[n+1] = (1 - β(v))v[n] + g·d[n] + c, with β(v) = β0(1 + k·v²) for the OTA gain falling with swing, the 3-bit flash with its measured thresholds, V1 driving both DACs, the corrector Y = V1 - Ĥ(V1 - V3), and the trim (precharge level, discharge, tap difference, trim comparator threshold, preset and the counter's stop rule). The transfer gain error and incomplete settling enter through g and β, which are fitted on the transistors' own held samples. Noise enters each integrator's input as seeded sequences: kT/C of Cs (4kT/Cs), the OTA's white input noise sampled with the bandwidth 1/(4τ) of the integrator's own settling, and its flicker noise shaped from the .noise spectrum. This is an estimate, since ngspice has no periodic noise analysis.
 
-The model bench (a command bench, tools/model_bench.py) makes its own block runs at its corner through signoff's header and netlist, each in a folder of its own:
+The model bench (a command bench, tools/model_bench.py) makes its own block runs at its corner through signoff's header and netlist, one at a time, each in a folder of its own:
 
 | Run | Deck | Gives |
 |---|---|---|
+| Thresholds | benches/model/thresholds.spice | flash thresholds and the trim comparator's trip against its taps, from the comparators bench's ramps with one flash and one trim comparator |
 | Discharge | benches/model/discharge.spice | INT1 in trim mode with its real loads: precharge level, β0, k and c of the discharge, tap difference |
-| Comparators | benches/comparators.spice | flash thresholds and the trim comparator's trip against its taps |
 | OTA noise | benches/model/ota_noise.spice | input-referred noise spectrum and DC gain at the operating point with the output common mode on VCM |
 | Integrator step | benches/integrator_step.spice | settling time constant τ for the white-noise bandwidth |
 | Discharge at 27 C, 1.8 V | benches/model/discharge.spice, same process | the counts of a production trim (review case C5) |
-| Transistor trim | benches/trim.spice, 216 cycles | the transistor counts to compare, and β1, β2 and g fitted over 96 cycles of normal operation |
+| Transistor trim | benches/trim.spice, 140 cycles | the transistor counts to compare, and β1, β2 and g fitted over 32 cycles of normal operation |
 
-It then predicts N+ and N-, runs the loop for 2¹⁷ cycles at -10 dBFS with a Blackman-Harris window, once with noise and once noise-free, and prints the SNDR of V1, of Y before trim, after its own trim and with the stored trim of 27 C and 1.8 V, and the leakage drop of V1 - Ĥ(V1 - 4X) against β̂ = 0 for both trims. It writes the fitted parameters to model_parameters.json in its folder, which `make sine-model` reads. A model run takes about 12 CPU-minutes at a corner, 8 of them in the transistor trim.
+It then predicts N+ and N-, runs the loop for 2¹⁷ cycles at -10 dBFS with a Blackman-Harris window, once with noise and once noise-free, and prints the SNDR of V1, of Y before trim, after its own trim and with the stored trim of 27 C and 1.8 V, and the leakage drop of V1 - Ĥ(V1 - 4X) against β̂ = 0 for both trims. It writes the fitted parameters to model_parameters.json in its folder, which `make sine-model` reads. The thresholds are read right after their run, so a comparator that trips outside its ramp stops the bench there. At 27 C and 1.8 V the corner's own discharge serves as the production trim's. The bench writes the CPU time of each run to cpu_seconds.json. A model run took 6.6 to 7.0 CPU-minutes at tt and ss_cold with two runs sharing the machine, and 7.5 to 8.5 at the four corners with three, of which the transistor trim took 5.3 to 6.1.
 
-The figures below come from `signoff sim` runs of the model bench at the four corners on the tree of commit 3cafa31 (build/model_CORNER, 22:45 to 23:03 on 23 December), and the clean-clone CI run of that commit printed the same figures. The OTA core and its CMFB are extracted and every other block is the schematic.
+The figures below come from `signoff sim` runs of the model bench at the four corners on this tree (build/model_final, three corners at a time on a shared machine). The OTA core and its CMFB are extracted and every other block is the schematic.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | N+ and N-, model | 26, 26 | 26, 26 | 25, 25 | 26, 25 | |
 | N+ and N-, transistor trim | 26, 26 | 27, 27 | 25, 25 | 26, 26 | |
 | Count error, plus and minus | 0, 0 | 1, 1 | 0, 0 | 0, 1 | ≤ 1 |
-| β1 and β2, 96-cycle fit (×10⁻³) | 9.99, 8.57 | 10.17, 7.93 | 10.83, 9.40 | 10.19, 8.35 | |
+| β1 and β2, 32-cycle fit (×10⁻³) | 10.64, 8.68 | 10.50, 8.06 | 11.01, 9.67 | 10.73, 8.59 | |
 | β̂ of the model's counts (×10⁻³) | 11.00 | 11.00 | 11.44 | 11.22 | |
-| kT/C, OTA white, OTA flicker in band (dBFS) | -86.8, -87.9, -87.2 | -87.9, -90.1, -87.5 | -86.1, -88.0, -86.9 | -86.1, -86.6, -86.9 | |
-| SNDR of V1 | 65.68 dB | 65.72 dB | 65.73 dB | 65.66 dB | |
-| SNDR of Y before trim | 69.10 dB | 69.04 dB | 68.36 dB | 68.60 dB | |
-| SNDR of Y after trim | 70.17 dB | 70.24 dB | 70.09 dB | 69.77 dB | ≥ 70 (stretch 74) |
-| SNDR of Y after trim, noise-free | 72.84 dB | 74.21 dB | 73.78 dB | 74.07 dB | |
-| Leakage drop, noise-free | 13.13 dB | 13.31 dB | 15.41 dB | 13.07 dB | ≥ 12 |
-| Counts of a trim at 27 C and 1.8 V | 26, 26 | 26, 26 | 27, 26 | 25, 25 | |
-| SNDR of Y with those counts | 70.17 dB | 70.24 dB | 70.09 dB | 69.76 dB | ≥ 70 (own row) |
-| Leakage drop with those counts | 13.13 dB | 13.31 dB | 16.11 dB | 12.48 dB | ≥ 12 (own row) |
+| kT/C, OTA white, OTA flicker in band (dBFS) | -86.8, -87.9, -87.2 | -87.9, -90.1, -87.5 | -86.1, -88.0, -86.8 | -86.1, -86.6, -86.9 | |
+| SNDR of V1 | 66.04 dB | 65.95 dB | 65.59 dB | 65.81 dB | |
+| SNDR of Y before trim | 68.90 dB | 69.14 dB | 68.21 dB | 68.79 dB | |
+| SNDR of Y after trim | 70.37 dB | 70.56 dB | 69.70 dB | 70.02 dB | ≥ 70 (stretch 74) |
+| SNDR of Y after trim, noise-free | 73.39 dB | 73.37 dB | 73.37 dB | 73.34 dB | |
+| Leakage drop, noise-free | 14.32 dB | 14.22 dB | 16.17 dB | 14.23 dB | ≥ 12 |
+| Counts of a trim at 27 C and 1.8 V | 26, 26 | 26, 26 | 27, 27 | 25, 25 | |
+| SNDR of Y with those counts | 70.37 dB | 70.56 dB | 69.71 dB | 70.00 dB | ≥ 70 (own row) |
+| Leakage drop with those counts | 14.32 dB | 14.22 dB | 15.91 dB | 13.72 dB | ≥ 12 (own row) |
 
-The model's counts agree with the transistors within one count at every corner, and the trim lowers the noise-free leakage by 13 dB or more. The model SNDR after trim misses 70 dB at ff_hot by 0.23 dB. Noise-free, the trimmed loop reads 72.8 to 74.2 dB, and the noise of Cs and of the OTA takes about 4 dB of it. The OTA's flicker and sampled white noise together are as large as kT/C, which is review item D2, and INT2's pole is 13 to 22 % below INT1's, which is D1 and keeps the leakage drop near 13 dB. Both are for the integrator repair, and model_sndr and model_sndr_stored_trim stay in signoff/pending until then. The stored trim of 27 C and 1.8 V costs at most 0.6 dB of leakage drop at any corner, so the gain needs no compensation through its bias. The transistor trim of each run resolved every decision (no latch changing while its strobe is low, no trim decision against the held INT1).
+The model's counts agree with the transistors within one count at every corner, and the trim lowers the noise-free leakage by 14.2 dB or more. The model SNDR after trim misses 70 dB at ss_hot by 0.30 dB. Noise-free, the trimmed loop reads 73.3 to 73.4 dB, and the noise of Cs and of the OTA takes 2.8 to 3.7 dB of it. The OTA's flicker and sampled white noise together are as large as kT/C, which is review item D2, and INT2's pole fits 12 to 23 % below INT1's, which is D1. Both are for the integrator repair, and model_sndr and model_sndr_stored_trim stay in signoff/pending until then. The stored trim of 27 C and 1.8 V costs at most 0.5 dB of leakage drop at any corner, so the gain needs no compensation through its bias. The transistor trim of each run resolved every decision (no latch changing while its strobe is low, no trim decision against the held INT1).
+
+The runs of commit 3cafa31 fitted both poles over 96 cycles of a 216-cycle transistor trim. Over 32 cycles β1 reads 2 to 7 % higher and β2 1 to 3 % higher, the drift with record length of review M1, and the model's own counts are unchanged. The leakage drop rose by 0.8 to 1.2 dB at every corner, the noise-free SNDR after trim went from 72.8 to 74.2 dB to 73.3 to 73.4 dB, and the SNDR after trim moved by -0.39 to +0.32 dB, so its miss moved from ff_hot (69.77 dB) to ss_hot. One noise seed spreads that figure by 0.2 to 0.25 dB (review M3).
 
 ## Results
 
@@ -130,7 +132,8 @@ The figures come from the clean-clone CI run of commit 3cafa31 (`.ci/run`, a who
 | Model N+ and N- against the transistor counts | ≤ 1 | 1 (ss_cold both, ff_hot N-) | model and transistor trim | met |
 | Model SNDR with the counts of a trim at 27 C and 1.8 V (own row) | ≥ 70 dB | 69.76 dB (ff_hot) | model | open (pending) |
 | Leakage drop with those counts (own row) | ≥ 12 dB | 12.48 dB (ff_hot) | model | met |
-| Planted model fault (trim comparator on the ±0.5 Vref taps) | model_count_plus fails | caught (faults check, 3 of 3) | model and transistor trim | met |
+| Planted trim fault (trim comparator on the ±0.5 Vref taps) | trim_error fails | 100 % at every corner (`signoff sim` of the trim bench on a patched copy) | extracted OTA, schematic elsewhere | caught, faults check not run |
+| Planted ladder fault (REFP and T7 exchanged) | leakage_drop fails | -1.63 to -0.59 dB at the four corners (`signoff sim` of the model bench on a patched copy) | model | caught, faults check not run |
 | Planted logic fault (counter stops one compare late) | logic_failures fails | caught (faults check) | RTL in Icarus | met |
 | Setup and hold slack of the routed logic, slow and fast corners with a 5 % derate | ≥ 0 ns | 123.63 ns and 0.136 ns | OpenROAD, sky130hd | met |
 | Router violations of the routed logic | 0 | 0 | OpenROAD, sky130hd | met |

@@ -95,5 +95,9 @@ The runs were made on copies of the generated decks outside the project, with ng
 - **Noise deck lost its operating point search.** The first OTA noise deck searched the CMFB control level by bisection with `op` in a loop and cleared the plots between steps with `destroy all`, which also removed the vectors of the search, so the control level stayed at 0 and the output common mode 0.89 V off. The deck now sweeps the control node with `dc` and takes the level where the output common mode crosses VCM, 4.8 mV off at tt.
 - **Post scripts read the wrong folder.** tools/post_comparators.py and tools/post_trim.py take their folder from SIGNOFF_DIR first, which in the model bench names the bench's own folder, so the first run stopped on a missing thresholds.txt. The model bench now sets SIGNOFF_DIR to each run's folder when it calls them.
 - **White OTA noise from the unity-gain frequency.** The first estimate sampled the OTA's white input noise with a bandwidth of π/2 · 2/3 · f_u, with f_u = 86 MHz from an .ac run on 1 pF loads, and read -86.1 dBFS at tt, which left the model at 69.6 dB. The integrator's own step settles with τ = 4.2 ns (1 % to 0.1 % of the final value), about 1.5 times the 2.8 ns that this bandwidth implies, because the switches and the summing-node capacitance are in the loop. The model now takes the bandwidth 1/(4τ) from the integrator_step deck at its corner, which gives -87.9 dBFS at tt and -86.6 dBFS at ff_hot.
-- **The fitted poles depend on the record length.** On the tt transistor trim run, INT1's pole error fitted in normal operation reads 0.0109 over 32 cycles, 0.0107 over 64 and 0.0101 over 107, and INT2's 0.0088, 0.0087 and 0.0086. The trim bench's trim_error uses the 32-cycle fit. The model fits both poles over a fixed 96 cycles so that its figures do not follow the capture length, and the leakage drop then reads about 0.3 dB higher at ff_hot than with 107 cycles. The cause of the drift is not traced, and it belongs with the unequal poles (review D1).
+- **The fitted poles depend on the record length.** On the tt transistor trim run, INT1's pole error fitted in normal operation reads 0.0109 over 32 cycles, 0.0107 over 64 and 0.0101 over 107, and INT2's 0.0088, 0.0087 and 0.0086. The trim bench's trim_error uses the 32-cycle fit. The model then fitted both poles over a fixed 96 cycles so that its figures did not follow the capture length, and the leakage drop then read about 0.3 dB higher at ff_hot than with 107 cycles. The cause of the drift is not traced, and it belongs with the unequal poles (review D1).
 - **Model SNDR short of 70 dB at ff_hot.** See signoff/pending. Noise-free, the trimmed model reads 72.8 to 74.2 dB over the corners. kT/C of Cs (-86.1 dBFS at 85 C), the OTA's flicker in band (-86.9 dBFS) and its sampled white noise (-86.6 dBFS) take it to 69.8 dB at ff_hot. The OTA noise is review D2, whose repair by design comes with the integrator repair.
+- **Planted trim fault stopped the trim bench's post script.** With the trim comparator on the ±0.5 Vref taps (tests/faults/trim_half_taps.patch) the tt trim bench counted N+ = 62, and its minus discharge was still running at N- = 54 when the 140-cycle capture ended, so tools/post_trim.py stopped on "ten never falls". A trim that is still running has given no counts, and the corrector holds β̂ at zero until the trim ends. post_trim.py now prints beta_error_pct = 100 and trim_ok = 0 for such a capture, with the strobe check, and leaves out every figure of normal operation, whose rows then fail as not measured. The fault now fails trim_error by its figure at every corner (100 % against 15 %), with N+ at 60 to 64 and N- still counting at 52 to 56 when the capture ends.
+- **A ladder fault stopped the model bench instead of moving its figures.** The model rows that pass at every corner (counts, leakage drop) see the ladder only through the trim taps T7 and T1, since V3 enters only the SNDR rows, and exchanging the flash taps of two adjacent comparators would not even change V3, which counts ones. The first ladder fault exchanged T6 and T7 in the port list. The comparators bench reads each trip point within ±6 mV of its nominal level, and this fault moved comparators 0, 1, 5 and 6 and the trim comparator by a whole segment (62.5 mV of X), so the model bench stopped on "comparator 0 of flash m: decisions never change" and leakage_drop read as not measured, which is no catch. The model's thresholds deck now moves each ramp by as much as its pair of taps stands off its nominal level, taken from an unloaded copy of the ladder, and at tt it reads every trip point on the same strobe as before. The T6 and T7 exchange still cannot show in a figure, because it lengthens both counts by about 16 and the 140-cycle trim then leaves no normal cycles to fit. The planted fault is therefore REFP and T7 exchanged in the port list, which puts the trim taps at 6/7 Vref and shortens the counts to 14, so the trim leaves room for the fit. The model and the transistors then count 13 or 14 at every corner, and leakage_drop reads -1.63 to -0.59 dB (tests/faults/ladder_ports_exchanged.patch). Its rerun of the model bench at the four corners took 30.3 CPU-minutes with other runs on the machine.
+- **Model bench cost and two processes at once.** The model bench ran its 216-cycle transistor trim beside the other block runs on two threads, so one sign-off job kept two cores busy, and its planted fault reran all of it at every corner. At tt it took 852 CPU-s in all (`signoff sim` with other runs on the machine). Rerun one at a time, its decks took 262 CPU-s for the comparators bench, 44 and 43 for the two discharges, 10 for the integrator step, 2 for the OTA noise and 477 for the 216-cycle trim. The bench now runs one deck at a time, the trim at the trim bench's own 140 cycles (293 CPU-s at tt), and the thresholds from benches/model/thresholds.spice, which keeps the comparators bench's ramps and step control but holds only the flash and the trim comparator with X and VCM on the ladder midpoint, the copies that the model reads (34 to 37 CPU-s against 280). A corner at 27 C and 1.8 V, which is tt, reuses its own discharge as the production trim's, since the two decks are the same. With two model runs sharing the machine, tt and ss_cold took 7.0 and 6.6 CPU-minutes. With three, the four corners took 7.5 to 8.5 each, 32.3 in all, of which the trim took 316 to 367 CPU-s, so the CPU time of the same deck moves by a quarter with the load. The flash thresholds at tt read as in the comparators bench within 0.01 mV. The trim comparator's trip reads 0.89 mV above its tap against 1.48 mV, two strobes of its ramp, because the bench's two other trim comparators no longer load the same taps, as none does in the modulator.
+- **Pole fit over the shorter trim.** After the 140-cycle trim, normal operation leaves 47 cycles past the 16 settling cycles at tt, so the model now fits both poles over 32 cycles, as the trim bench fits β. At tt β1 moved from 0.009985 to 0.010640 and β2 from 0.008572 to 0.008679, the drift with record length that review M1 traces to the DAC level, and the leakage drop rose from 13.13 to 14.32 dB. At the four corners the leakage drop now reads 14.22 to 16.17 dB and the counts still agree within one, while the SNDR after trim moved by -0.39 to +0.32 dB, so its miss moved from ff_hot (69.77 dB) to ss_hot (69.70 dB).
