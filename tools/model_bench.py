@@ -26,7 +26,7 @@ SEED = 130
 PRESET = 4
 SAMPLING_PF = 1.0
 # Both poles are fitted over the 32 normal cycles that the trim bench itself fits, which its
-# 140 cycles leave room for with counts up to about five above the nominal 26
+# 140 cycles leave room for with counts up to about seven above the nominal 26
 FIT_CYCLES = 32
 STORED_TEMP = 27
 STORED_SUPPLY = 1.8
