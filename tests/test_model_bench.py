@@ -40,10 +40,10 @@ def test_a_log_without_figures_fails():
         model_bench.figures("Error: measure failed\n", "deck")
 
 
-def test_compose_refuses_a_missing_replacement(tmp_path):
-    with pytest.raises(SystemExit):
-        model_bench.compose("benches/trim.spice", tmp_path, "header.spice", "cells.spice", "trim",
-                            {"let cycles = 999": "let cycles = 1"})
+def test_the_transistor_trim_keeps_the_trim_bench_length(tmp_path):
+    deck = model_bench.compose("benches/trim.spice", tmp_path, "h.spice", "c.spice", "trim")
+    own = (model_bench.ROOT / "benches/trim.spice").read_text()
+    assert "let cycles = 140" in own and "let cycles = 140" in deck.read_text()
 
 
 def test_compose_puts_header_and_netlist_after_the_title(tmp_path):
@@ -61,3 +61,57 @@ def test_predicted_counts_add_the_comparator_error_to_the_taps(sign):
     counts = model_bench.predicted_counts(runs, 0.375, shifted)
     expected = 32 if sign > 0 else 34
     assert counts == {"plus": expected, "minus": expected}
+
+
+def block_runs(tmp_path, monkeypatch, refusal=None, header_text=HEADER):
+    calls = []
+    monkeypatch.setattr(model_bench, "run", lambda body, name, *rest: calls.append(name))
+
+    def thresholds(folder, supply, logic_supply):
+        if refusal is not None:
+            raise SystemExit(refusal)
+        return None, {}
+
+    monkeypatch.setattr(model_bench, "comparator_thresholds", thresholds)
+    header = tmp_path / "header.spice"
+    header.write_text(header_text)
+    return calls, lambda: model_bench.simulate_blocks(tmp_path, header, "cells.spice", 1.8, 1.8)
+
+
+def test_block_runs_go_one_at_a_time_with_the_trim_last(tmp_path, monkeypatch):
+    calls, simulate = block_runs(tmp_path, monkeypatch)
+    seconds, stored = simulate()
+    assert calls[0] == "thresholds" and calls[-1] == "trim" and len(calls) == 6
+    assert set(seconds) == set(calls) and stored == "discharge_stored"
+    assert (tmp_path / "cpu_seconds.json").exists()
+
+
+def test_a_corner_at_the_production_trim_runs_its_discharge_once(tmp_path, monkeypatch):
+    typical = HEADER.replace("-40", "27").replace("1.62", "1.8")
+    calls, simulate = block_runs(tmp_path, monkeypatch, header_text=typical)
+    _, stored = simulate()
+    assert stored == "discharge" and "discharge_stored" not in calls and len(calls) == 5
+
+
+def test_a_comparator_fault_stops_the_bench_before_the_longer_runs(tmp_path, monkeypatch):
+    calls, simulate = block_runs(tmp_path, monkeypatch, "comparator 0 of flash m: no trip")
+    with pytest.raises(SystemExit):
+        simulate()
+    assert calls == ["thresholds"]
+
+
+def source_lines(text, name):
+    """A source's element line from its values on, with its continuation lines."""
+    lines = text[text.index(f"\n{name} ") + 1:].split("\n")
+    length = 1 + next(k for k, line in enumerate(lines[1:]) if not line.startswith("+"))
+    first = lines[0]
+    return [first[first.index("(") if "(" in first else len(name):], *lines[1:length]]
+
+
+def test_the_thresholds_deck_keeps_the_ramps_of_the_comparators_bench():
+    own = (model_bench.ROOT / "benches/model/thresholds.spice").read_text()
+    shared = (model_bench.ROOT / "benches/comparators.spice").read_text()
+    for name in ("vxp", "vxn", "vinp_mid", "vinn_mid", "vsgn", "vcomb", "vstrobe_flash",
+                 "vstrobe_trim", "vp1", "vp2", "r_xp", "c_xp"):
+        assert source_lines(own, name) == source_lines(shared, name), name
+    assert "\ntran 6.103515625n 18.36u 0 5n\n" in own and "\ntran 6.103515625n 18.36u 0 5n\n" in shared
