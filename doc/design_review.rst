@@ -374,7 +374,7 @@ Review of the model landing
 ---------------------------
 
 Finding M4 and the minor point on the model bench's two processes. Status is that of this
-branch.
+landing.
 
 .. list-table::
    :header-rows: 1

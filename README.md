@@ -170,11 +170,13 @@ The second builds everything, runs the tests, runs the sign-off and prints the o
 
 ## Simulation time
 
-The tt modulator deck holds 697 MOSFET instances, the drawn OTA and CMFB extracted and the other blocks schematic, and the sequencer runs in Icarus through ngspice's d_cosim. At the 0.5 ns limit a modulator cycle costs about 2.5 CPU-s and a trim bench cycle about 1.7, about 70 % of it in device evaluation (doc/profile.md, with the solver settings tried against it). The 1136-cycle modulator bench is the longest run of CI, 50 to 66 CPU-minutes at each corner (56 minutes at tt on this tree), and the 140-cycle trim bench runs 34 times. The model bench takes about 15 CPU-minutes a corner, with its 216-cycle transistor trim beside the block runs, and runs eight times, since its planted fault reruns it at every corner. The logic flow takes about 10 CPU-minutes. ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7.
+The tt modulator deck holds 697 MOSFET instances, the drawn OTA and CMFB extracted and the other blocks schematic, and the sequencer runs in Icarus through ngspice's d_cosim. About 70 % of a whole-circuit run goes to device evaluation (doc/profile.md, with the solver settings tried against it). ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7.
 
-The clean-clone CI run of commit 3cafa31 (`.ci/run` with an empty HOME on this 8-core machine, otherwise idle) ended green: 92.5 minutes wall and 518.4 CPU-minutes, 517.0 of them in the sign-off runs. Its four modulator runs took 54 to 56 minutes each on one thread, with the model and trim runs beside them, and the three planted faults took 14 minutes after them, most of it the model bench rerun at every corner. The clean-clone CI runs of commits 90f3d42 (80.3 minutes, 429.3 CPU-minutes, other runs sharing the machine) and 5ad0cc2 (94.5 minutes, 507.0 CPU-minutes) came before the model and the logic flow.
+The 1136-cycle modulator bench is the longest run of CI. Its trim ends at cycle 75, and its pacer holds the step at 0.5 ns or less until then. It printed 274.6 timepoints a cycle at tt and 271.6 at ff_hot (489.7 and 486.8 in the trim, 259.4 and 256.3 after it), against 444.8 at both corners for the uniform 0.5 ns limit, and took 47 to 52 CPU-minutes a run against about 62, with other runs sharing the machine (`signoff sim` at both corners with and without the pacer, 24 December). Both settings counted 26 and 26 and had no wrong flash code and no latch changing while its strobe was low over the whole record. The 140-cycle trim bench keeps its uniform 0.5 ns limit and runs 34 times (30 mismatch seeds at ss_cold). The model bench takes 6.6 to 8.5 CPU-minutes a corner, 5.3 to 6.1 of them in its 140-cycle transistor trim. The logic flow takes about 10 CPU-minutes.
 
-`.ci/run` prints the CPU time of the sign-off runs and of the whole CI beside their wall time. A machine with two cores must finish CI within 120 minutes, which needs the whole run within about 200 CPU-minutes. This landing does not meet that (ci_cpu in signoff/pending).
+The locked rows start the four modulator runs first, since signoff starts runs in row order. The planted faults rerun the trim bench (trim_error), the model bench (leakage_drop), the start-up bench and the logic testbench at their corners.
+
+`.ci/run` prints the CPU time of the sign-off runs and of the whole CI beside their wall time. A machine with two cores must finish CI within 120 minutes, which needs the whole run within about 200 CPU-minutes. The whole-circuit runs alone need about 270, so this is not met (ci_cpu in signoff/pending).
 
 ## Layout of the repository
 
