@@ -16,3 +16,7 @@ solver's accepted points a clock period over the cycles compared.
 | modulator | ff_hot | 329 | uniform 0.5 ns limit | 26 | 26 | 0 | 0 | 446 | 1141 | yes |
 | modulator | tt | 329 | bench setting | 26 | 26 | 0 | 0 | 312 | not timed | yes |
 | modulator | tt | 329 | uniform 0.5 ns limit | 26 | 26 | 0 | 0 | 446 | 1155 | yes |
+| trim | ff_hot | 139 | 0.25 ns limit | 26 | 26 | 0 | 0 | 833 | 414 | yes |
+| trim | ff_hot | 139 | bench setting | 26 | 26 | 0 | 0 | 465 | not timed | yes |
+| trim | tt | 139 | 0.25 ns limit | 26 | 26 | 0 | 0 | 831 | 425 | yes |
+| trim | tt | 139 | bench setting | 26 | 26 | 0 | 0 | 466 | not timed | yes |
