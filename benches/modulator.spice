@@ -27,6 +27,15 @@ CPACEA pacea 0 1p
 CPACEB paceb 0 1p
 CPACEC pacec 0 1p
 
+* PHASE 1 RESTART
+* Held latches can turn over in a step that crosses the phase 1 edge. At ss_hot two flash
+* latches did so in normal operation, with 0.5 ns steps, as V1 and the trim latch did in the
+* trim bench's mismatch seeds. The trim bench's repeating PWL on a node of its own puts
+* breakpoints just before the edge, where ngspice restarts with short steps.
+.param p1_restart = {10n + (vdd < 1.7 ? 5n : 3n)}
+VRESTART restart 0 PWL(0 0 {p1_restart - 0.4n} 0 {p1_restart - 0.2n} 1 {p1_restart} 0 {period} 0) r=0
+RRESTART restart 0 1k
+
 * xmu=0.4 damps trapezoidal ringing on latched outputs after a large step.
 * rshunt=1e12 ties every node to ground through 1 TOhm, which keeps the floating
 * switched-capacitor gates from leaving the matrix badly conditioned between phases.

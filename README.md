@@ -140,7 +140,7 @@ The figures come from the clean-clone CI run of commit 3cafa31 (`.ci/run`, a who
 
 In the tt modulator bench the 1-bit output reads 59.54 dB, Y without trim 64.07 dB and Y after trim 66.23 dB, with N+ = N- = 26. The 1024-cycle record keeps few in-band bins, so these SNDR figures move by a few dB with the trajectory: the synchronizers moved the trim three cycles later, and with it the record, and the tt figure went from 67.91 dB to 66.23 dB with the same counts. At ss_cold Y without trim (70.71 dB) even reads above Y after trim (69.71 dB), which is why the trim's worth is read from the model.
 
-Both whole-circuit benches run at reltol 1e-3, xmu 0.4 and rshunt 1 TΩ. At 2 ns held latches turned over just before their strobe, and at 1 ns the ff_hot trim counted one compare late, while normal operation resolved every decision at 1 ns (doc/failures.md, "Decisions and the time step"). The trim bench runs at a uniform 0.5 ns limit. At 0.5 ns three of the 30 mismatch seeds still had a held latch turning over in the one step that crossed the phase 1 edge, and one of them missed trim_ok, so the trim bench also puts breakpoints just before each phase 1 edge, for 4 % more timepoints, and all 30 seeds then resolve every decision. The modulator bench runs at a 1 ns limit, and three 1 pF bench loads on 280 MHz sines hold its step at 0.5 ns or less until TRIM_DONE rises. ngspice keeps one step limit for a whole run, and the truncation error of these loads sets the step without breakpoints (doc/profile.md, "Step pacer through the trim"). `make convergence` reruns the trim bench at a 0.25 ns limit and the first 330 cycles of the modulator bench, the whole trim and over 250 normal cycles, at a uniform 0.5 ns limit, at tt and ff_hot, and compares the counts, the flash codes against the held X and the latches changing while their strobe is low (doc/convergence.md).
+Both whole-circuit benches run at reltol 1e-3, xmu 0.4 and rshunt 1 TΩ. At 2 ns held latches turned over just before their strobe, and at 1 ns the ff_hot trim counted one compare late, while normal operation resolved every decision at 1 ns (doc/failures.md, "Decisions and the time step"). The trim bench runs at a uniform 0.5 ns limit. At 0.5 ns three of the 30 mismatch seeds still had a held latch turning over in the one step that crossed the phase 1 edge, and one of them missed trim_ok, so the trim bench also puts breakpoints just before each phase 1 edge, for 4 % more timepoints, and all 30 seeds then resolve every decision. The modulator bench has the same breakpoints, since two flash latches turned over at that edge at ss_hot without them. The modulator bench runs at a 1 ns limit, and three 1 pF bench loads on 280 MHz sines hold its step at 0.5 ns or less until TRIM_DONE rises. ngspice keeps one step limit for a whole run, and the truncation error of these loads sets the step without breakpoints (doc/profile.md, "Step pacer through the trim"). `make convergence` reruns the trim bench at a 0.25 ns limit and the first 330 cycles of the modulator bench, the whole trim and over 250 normal cycles, at a uniform 0.5 ns limit, at tt and ff_hot, and compares the counts, the flash codes against the held X and the latches changing while their strobe is low (doc/convergence.md).
 
 The trim-decision check takes the trim comparator's trip at 0.5 mV below the tap on the held INT1, within 1.4 mV either way, so a count one compare late or early fails it. Mismatch seeds keep a 25 mV margin for the comparator's own offset. The trim bench fits β over 32 cycles of normal operation, which reads 0.7 % above a 64-cycle fit of the same run at tt and at ff_hot, and runs 140 cycles instead of 180. Its six flash front ends that do not make V1 are now separate instances instead of three at m=2.
 

@@ -90,6 +90,7 @@ The runs were made on copies of the generated decks outside the project, with ng
 
 - **Held latches in three mismatch seeds at 0.5 ns.** The 30-seed ss_cold trim run at the 0.5 ns limit still has latched outputs changing while their strobe is low in three seeds. In seed 6, V1 stayed at 0.13 V through its strobe in reset cycle 2, where INT2 is held at zero and the comparator sees no input, and settled when the strobe fell. In seed 20, the trim latch turned over 15 ns into cycle 45, at the clock edge and with STRT low, which stopped the minus count at 22 and put β̂ 16.1 % off the fitted β, the run's only trim_ok miss. In seed 27, V1 turned over at the start of phase 1 in 10 normal cycles, and each time the next strobe set it again. These are held latches turning over in the solver at the clock edges, as seeds 8 and 22 did at 2 ns before rshunt. The three decks were rerun with ngspice alone at a uniform 0.25 ns limit and nothing else changed: seed 6 over its first 12 cycles, seeds 20 and 27 over all 140. None had a latched output change while its strobe was low, and seed 20 counted 27 and 26 with β̂ 1.8 % off the fitted β (trim_ok 1), where the 0.5 ns run counted 25 and 22. A probe of seed 20 at 0.5 ns (the trim comparator's internal nodes over its first 46 cycles) shows the turn-over in the one 0.43 ns step that crosses the phase 1 edge, 15.3 ns into cycle 45: P1 goes from 0 to 1.26 V in that step, the StrongARM's regeneration nodes stay at 1.62 V and the latch's set and reset at 0 V, and the NOR latch goes from Q high to Q low with nothing driving it. The turn-overs in seeds 20 and 27 all sit at that edge. Copies of the trim latch's two outputs on 1 pF bench-only loads, which put their charge under the truncation-error control, moved seed 20's turn-over to cycle 46 and did not stop it. Fix: the trim bench puts breakpoints just before each phase 1 edge, from a repeating PWL on a node of its own (0.2 ns apart, the last 5 ns after the clock edge at 1.62 V and 3 ns at the higher supplies, since phase 1 rises 3.4 to 5.6 ns after it). ngspice restarts with short steps after a breakpoint, so no step crosses the edge whole. It costs 4 % more timepoints. With it the 30 ss_cold seeds have no latched output changing while its strobe is low, every seed meets trim_ok (β̂ within 0.01 to 3.77 % of the fitted β) and gain_cm_ok, and seeds 6, 20 and 27 count as the 0.25 ns runs did (`signoff sim` of the trim bench at ss_cold, 30 samples). The four corners count as before (26/26 at tt and ff_hot, 27/27 at ss_cold, 25/25 at ss_hot) and the convergence runs at 0.25 ns agree (doc/convergence.md). The modulator bench, whose four corners show no turn-over, keeps the uniform limit alone until its own convergence runs are repeated with the breakpoints.
 - **One step limit for the whole run.** The modulator bench spent 447 timepoints a cycle at the uniform 0.5 ns limit, which the trim needs but normal operation does not. ngspice takes the limit from the tran line for the whole analysis, so it cannot change at the trim's end. We first tried the XSPICE triangle model as a pacer, since it posts a temporary breakpoint at each corner, with 500 ps between corners while TRIM_DONE is low and a 1 ns limit. The tt run stopped at cycle 32 on a 1.25e-21 s step, because 32 periods and the pacer's corners fall on the same 0.5 ns grid, so a clock edge and a corner met within rounding. With 488 ps between corners (1.024 GHz) the run was stopped unfinished after 14 CPU-minutes of 300 cycles, no cheaper than the uniform limit. The sources of ngspice and of the model show why: ngspice cuts the integration order to one after every step that ends on a temporary breakpoint, and the model posts no next corner when a step lands exactly on one, so this pacer cannot hold a steady step. Fix: three 1 pF loads on 280 MHz sines, 120 degrees apart, whose amplitude TRIM_DONE takes to zero. Their truncation error holds the step at 0.5 ns or less, with no breakpoint and no order cut, and they load no node of the IP. The first 330 cycles at tt and ff_hot then took 490 and 487 timepoints a cycle in the trim and 259 and 256 after it, with every step in the trim at 0.5 ns or less, the counts 26 and 26, no wrong flash code and no strobe-low change (doc/convergence.md).
+- **Two flash latches turning over at ss_hot with the pacer.** The first clean-clone CI with the paced modulator bench (commit abf4953) counted 26/26, 27/26, 25/25 and 26/26 at tt, ss_cold, ss_hot and ff_hot with no trim decision against the held INT1, but at ss_hot TH0 in cycle 497 and TH1 in cycle 951 fell from 1.62 V to 0.09 V in one 0.5 ns step about 14.6 ns into the cycle, with STRB low. That is the phase 1 edge at 1.62 V, where the trim bench's mismatch seeds had shown the same turn-over at 0.5 ns. The uniform 0.5 ns bench had shown none at ss_hot, on another trajectory. Fix: the modulator bench takes the trim bench's breakpoints just before each phase 1 edge.
 
 ## Behavioural model
 
