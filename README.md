@@ -162,7 +162,7 @@ The second builds everything, runs the tests, runs the sign-off and prints the o
 
     make check
 
-`make sine-model MODEL_CORNER=ff_hot` does the same from the model in seconds and writes doc/model_spectrum_ff_hot.png. It takes the parameters that a model bench run fitted at that corner, which `make model-run MODEL_CORNER=ff_hot` makes in about ten minutes.
+`make sine-model MODEL_CORNER=ss_hot` does the same from the model in seconds and writes doc/model_spectrum_ss_hot.png. It takes the parameters that a model bench run fitted at that corner, which `make model-run MODEL_CORNER=ss_hot` makes in about seven minutes.
 
 `make layout` draws the OTA core and its CMFB with Magic from layout/ota.tcl into build/layout/, and `make layout-png` renders doc/ota_layout.png from them.
 

@@ -53,12 +53,12 @@ Figures are the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.
 
 | Parameter | Condition | Value | Trim | Source |
 |---|---|---|---|---|
-| SNDR of Y, -10 dBFS, 2¹⁷ cycles | worst corner (ff_hot) | 69.77 dB | after the on-chip trim | model |
-| SNDR of Y, -10 dBFS, 2¹⁷ cycles | tt, ss_cold, ss_hot | 70.17, 70.24, 70.09 dB | after the on-chip trim | model |
-| SNDR of Y, -10 dBFS, 2¹⁷ cycles | worst corner (ss_hot) | 68.36 dB | before trim (β̂ = 0) | model |
-| SNDR of Y, -10 dBFS, counts of a trim at 27 C and 1.8 V | worst corner (ff_hot) | 69.76 dB | after the stored trim | model |
-| SNDR of V1 alone, -10 dBFS | worst corner (ff_hot) | 65.66 dB | not applicable | model |
-| In-band leakage against β̂ = 0, noise-free | worst corner (ff_hot) | 13.07 dB lower | after trim | model |
+| SNDR of Y, -10 dBFS, 2¹⁷ cycles | worst corner (ss_hot) | 69.70 dB | after the on-chip trim | model |
+| SNDR of Y, -10 dBFS, 2¹⁷ cycles | tt, ss_cold, ff_hot | 70.37, 70.56, 70.02 dB | after the on-chip trim | model |
+| SNDR of Y, -10 dBFS, 2¹⁷ cycles | worst corner (ss_hot) | 68.21 dB | before trim (β̂ = 0) | model |
+| SNDR of Y, -10 dBFS, counts of a trim at 27 C and 1.8 V | worst corner (ss_hot) | 69.71 dB | after the stored trim | model |
+| SNDR of V1 alone, -10 dBFS | worst corner (ss_hot) | 65.59 dB | not applicable | model |
+| In-band leakage against β̂ = 0, noise-free | worst corner (ss_cold) | 14.22 dB lower | after trim | model |
 | In-band noise: kT/C of Cs, OTA white, OTA flicker | ff_hot | -86.1, -86.6, -86.9 dBFS | not applicable | model, estimated from .noise |
 | Trim counts N+ and N- | tt, ss_cold, ss_hot, ff_hot | 26/26, 27/27, 25/25, 26/26 | trim | transistors (trim run of the model bench) |
 | Model counts against the transistor counts | every corner | within 1 | trim | model |
@@ -97,9 +97,9 @@ The model shows what the stored trim is worth at the other corners: a trim at 27
 
 ## Plots
 
-The model's spectrum at the worst corner (ff_hot) before and after trim, from `make sine-model MODEL_CORNER=ff_hot`:
+The model's spectrum at the worst corner (ss_hot) before and after trim, from `make sine-model MODEL_CORNER=ss_hot`:
 
-![Model spectrum at ff_hot](model_spectrum_ff_hot.png)
+![Model spectrum at ss_hot](model_spectrum_ss_hot.png)
 
 The whole circuit on transistors at tt, from `make sine` (1024 cycles, Hann window):
 
