@@ -325,10 +325,12 @@ of this landing, and a finding whose fix is planned but not built is not covered
        Resolving every decision took the whole-circuit benches to a uniform 0.5 ns limit
        (doc/failures.md). The locked rows now start the four modulator runs first. The
        modulator bench runs at a 1 ns limit with bench-only loads on 280 MHz sines that hold
-       its step at 0.5 ns or less until TRIM_DONE, for about 273 timepoints a cycle against
-       447. The planted faults rerun the trim bench and a model bench of about 7 CPU-minutes
-       a corner. Not met: ci_cpu in signoff/pending, since the whole-circuit runs alone need
-       about 270 CPU-minutes with every decision resolved.
+       its step at 0.5 ns or less until TRIM_DONE, and breakpoints before each phase 1 edge,
+       for 290 to 293 timepoints a cycle against 445. The planted faults rerun the trim bench and a model bench of about 7 CPU-minutes
+       a corner. The clean-clone CI of commit 473db20 took 74.7 minutes and 477.5
+       CPU-minutes, partly on a shared machine, and that of commit abf4953 60.4 minutes and
+       394.4 CPU-minutes. Not met: ci_cpu in signoff/pending, since the whole-circuit runs
+       alone need about 270 CPU-minutes with every decision resolved.
      - make convergence (the first 330 modulator cycles against a uniform 0.5 ns limit at tt
        and ff_hot, doc/convergence.md); the CPU total and wall time that .ci/run prints, and
        timepoints_per_cycle of the modulator bench at every corner.
@@ -399,11 +401,10 @@ landing.
        read and not refused. The model bench runs one deck at a time, its transistor trim at
        140 cycles with a 32-cycle pole fit, and its thresholds from a deck with only the flash
        and trim comparator that it reads.
-     - faults check (not run on this branch, since it reruns the whole clean spec).
-       `signoff sim` on patched copies at the four corners: trim_error reads 100 % with the
-       half-taps patch, and leakage_drop reads -1.63 to -0.59 dB with the ladder patch, with
-       the model and the transistors counting 13 or 14, against 14.22 to 16.17 dB without it
-       (doc/failures.md)
+     - faults check of the clean-clone CI runs of commits abf4953 and 473db20, 4 of 4
+       caught: trim_error reads 100 % at the four corners with the half-taps patch, and
+       leakage_drop reads -1.63 to -0.59 dB with the ladder patch, with the model and the
+       transistors counting 13 or 14, against 14.22 to 16.17 dB without it (doc/failures.md)
    * - M-minor
      - The model bench ran its transistor trim beside the other block runs, two ngspice
        processes in one sign-off job.

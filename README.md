@@ -98,7 +98,7 @@ The runs of commit 3cafa31 fitted both poles over 96 cycles of a 216-cycle trans
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 3cafa31 (`.ci/run`, a whole `signoff run` of both configurations), which ended SIGNOFF OPEN for the modulator with 29 of 31 spec items met and both misses on the pending list, and SIGNOFF PASS for the drawn OTA. The OTA core and its CMFB are drawn and every bench simulates their Magic extraction. Every other block is the schematic with estimated wire loads, so signoff labels the rows "met on the schematic". The worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. The model and logic rows of that run equal the `signoff sim` runs named under Behavioural model and Digital logic.
+The figures come from the clean-clone CI run of commit 473db20 (`.ci/run`, a whole `signoff run` of both configurations), which ended SIGNOFF OPEN for the modulator with 29 of 31 spec items met and both misses on the pending list, 4 of 4 planted faults caught, and SIGNOFF PASS for the drawn OTA. The OTA core and its CMFB are drawn and every bench simulates their Magic extraction. Every other block is the schematic with estimated wire loads, so signoff labels the rows "met on the schematic". The worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) is given. The model rows of that run equal the `signoff sim` runs named under Behavioural model.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
@@ -110,9 +110,9 @@ The figures come from the clean-clone CI run of commit 3cafa31 (`.ci/run`, a who
 | Phase margin, differential, lowest of φ1 and φ2 | ≥ 60° | 70.1° (ss_cold) | extracted OTA and CMFB | met |
 | Phase margin, CMFB | ≥ 45° | 94.3° (tt) | extracted OTA and CMFB | met |
 | Bias and CMFB start-up | ≤ 10 µs | 4.20 µs (ss_cold) | schematic bias, extracted OTA | met |
-| Whole circuit SNDR after its own trim, -10 dBFS, 1024 cycles, typical | ≥ 60 dB | 66.23 dB (tt) | extracted OTA, schematic elsewhere | met |
-| Whole circuit SNDR after its own trim, every corner | ≥ 60 dB | 66.23 dB (tt), 69.71 to 72.08 dB elsewhere | extracted OTA, schematic elsewhere | met |
-| Analog supply power | ≤ 1.2 mW | 0.379 mW (tt) | extracted OTA, schematic elsewhere | met |
+| Whole circuit SNDR after its own trim, -10 dBFS, 1024 cycles, typical | ≥ 60 dB | 67.07 dB (tt) | extracted OTA, schematic elsewhere | met |
+| Whole circuit SNDR after its own trim, every corner | ≥ 60 dB | 67.07 dB (tt), 68.52 to 74.97 dB elsewhere | extracted OTA, schematic elsewhere | met |
+| Analog supply power | ≤ 1.2 mW | 0.380 mW (tt) | extracted OTA, schematic elsewhere | met |
 | Flash codes against the held X (own row) | 0 | 0 at every corner | extracted OTA, schematic elsewhere | met |
 | Trim estimate against the fitted pole error | ≤ 15 % | 1.87 % (ss_hot), 0.41 to 0.93 % elsewhere | extracted OTA, schematic elsewhere | met |
 | Trim yield, 30 seeds at ss_cold | ≥ 0.96 | 1 (30 of 30, within 0.09 to 3.58 %) | extracted OTA, schematic elsewhere | met |
@@ -126,19 +126,19 @@ The figures come from the clean-clone CI run of commit 3cafa31 (`.ci/run`, a who
 | Clock non-overlap (own row) | ≥ 2 ns | 2.32 ns (ff_hot) | schematic | met |
 | Bias start-up fault (planted, start-up devices removed) | startup row fails | caught | schematic | met |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | met |
-| Model SNDR at -10 dBFS after trim | ≥ 70 dB | 69.77 dB (ff_hot), 70.09 to 70.24 dB elsewhere | model | open (pending) |
-| Model SNDR, stretch | ≥ 74 dB | 69.77 dB (ff_hot) | model | printed, gates nothing |
-| Leakage drop against β̂ = 0, noise-free | ≥ 12 dB | 13.07 dB (ff_hot) | model | met |
+| Model SNDR at -10 dBFS after trim | ≥ 70 dB | 69.70 dB (ss_hot), 70.02 to 70.56 dB elsewhere | model | open (pending) |
+| Model SNDR, stretch | ≥ 74 dB | 69.70 dB (ss_hot) | model | printed, gates nothing |
+| Leakage drop against β̂ = 0, noise-free | ≥ 12 dB | 14.22 dB (ss_cold) | model | met |
 | Model N+ and N- against the transistor counts | ≤ 1 | 1 (ss_cold both, ff_hot N-) | model and transistor trim | met |
-| Model SNDR with the counts of a trim at 27 C and 1.8 V (own row) | ≥ 70 dB | 69.76 dB (ff_hot) | model | open (pending) |
-| Leakage drop with those counts (own row) | ≥ 12 dB | 12.48 dB (ff_hot) | model | met |
-| Planted trim fault (trim comparator on the ±0.5 Vref taps) | trim_error fails | 100 % at every corner (`signoff sim` of the trim bench on a patched copy) | extracted OTA, schematic elsewhere | caught, faults check not run |
-| Planted ladder fault (REFP and T7 exchanged) | leakage_drop fails | -1.63 to -0.59 dB at the four corners (`signoff sim` of the model bench on a patched copy) | model | caught, faults check not run |
+| Model SNDR with the counts of a trim at 27 C and 1.8 V (own row) | ≥ 70 dB | 69.71 dB (ss_hot) | model | open (pending) |
+| Leakage drop with those counts (own row) | ≥ 12 dB | 13.72 dB (ff_hot) | model | met |
+| Planted trim fault (trim comparator on the ±0.5 Vref taps) | trim_error fails | 100 % at every corner (faults check) | extracted OTA, schematic elsewhere | caught |
+| Planted ladder fault (REFP and T7 exchanged) | leakage_drop fails | -1.63 to -0.59 dB at the four corners (faults check) | model | caught |
 | Planted logic fault (counter stops one compare late) | logic_failures fails | caught (faults check) | RTL in Icarus | met |
 | Setup and hold slack of the routed logic, slow and fast corners with a 5 % derate | ≥ 0 ns | 123.63 ns and 0.136 ns | OpenROAD, sky130hd | met |
 | Router violations of the routed logic | 0 | 0 | OpenROAD, sky130hd | met |
 
-In the tt modulator bench the 1-bit output reads 59.54 dB, Y without trim 64.07 dB and Y after trim 66.23 dB, with N+ = N- = 26. The 1024-cycle record keeps few in-band bins, so these SNDR figures move by a few dB with the trajectory: the synchronizers moved the trim three cycles later, and with it the record, and the tt figure went from 67.91 dB to 66.23 dB with the same counts. At ss_cold Y without trim (70.71 dB) even reads above Y after trim (69.71 dB), which is why the trim's worth is read from the model.
+In the tt modulator bench the 1-bit output reads 67.79 dB, Y without trim 65.77 dB and Y after trim 67.07 dB, with N+ = N- = 26. The 1024-cycle record keeps few in-band bins, so these SNDR figures move by a few dB with the trajectory: the step pacer changed the trajectory after the trim with the same counts, and the tt figures went from 59.54, 64.07 and 66.23 dB to these. The 1-bit output even reads above Y, which is why the trim's worth is read from the model.
 
 Both whole-circuit benches run at reltol 1e-3, xmu 0.4 and rshunt 1 TΩ. At 2 ns held latches turned over just before their strobe, and at 1 ns the ff_hot trim counted one compare late, while normal operation resolved every decision at 1 ns (doc/failures.md, "Decisions and the time step"). The trim bench runs at a uniform 0.5 ns limit. At 0.5 ns three of the 30 mismatch seeds still had a held latch turning over in the one step that crossed the phase 1 edge, and one of them missed trim_ok, so the trim bench also puts breakpoints just before each phase 1 edge, for 4 % more timepoints, and all 30 seeds then resolve every decision. The modulator bench has the same breakpoints, since two flash latches turned over at that edge at ss_hot without them. The modulator bench runs at a 1 ns limit, and three 1 pF bench loads on 280 MHz sines hold its step at 0.5 ns or less until TRIM_DONE rises. ngspice keeps one step limit for a whole run, and the truncation error of these loads sets the step without breakpoints (doc/profile.md, "Step pacer through the trim"). `make convergence` reruns the trim bench at a 0.25 ns limit and the first 330 cycles of the modulator bench, the whole trim and over 250 normal cycles, at a uniform 0.5 ns limit, at tt and ff_hot, and compares the counts, the flash codes against the held X and the latches changing while their strobe is low (doc/convergence.md).
 
@@ -172,11 +172,11 @@ The second builds everything, runs the tests, runs the sign-off and prints the o
 
 The tt modulator deck holds 697 MOSFET instances, the drawn OTA and CMFB extracted and the other blocks schematic, and the sequencer runs in Icarus through ngspice's d_cosim. About 70 % of a whole-circuit run goes to device evaluation (doc/profile.md, with the solver settings tried against it). ngspice lowers trtol to 1 when XSPICE devices are present, so the benches set xtrtol=7.
 
-The 1136-cycle modulator bench is the longest run of CI. Its trim ends at cycle 75, and its pacer holds the step at 0.5 ns or less until then. It printed 274.6 timepoints a cycle at tt and 271.6 at ff_hot (489.7 and 486.8 in the trim, 259.4 and 256.3 after it), against 444.8 at both corners for the uniform 0.5 ns limit, and took 47 to 52 CPU-minutes a run against about 62, with other runs sharing the machine (`signoff sim` at both corners with and without the pacer, 24 December). Both settings counted 26 and 26 and had no wrong flash code and no latch changing while its strobe was low over the whole record. The 140-cycle trim bench keeps its uniform 0.5 ns limit and runs 34 times (30 mismatch seeds at ss_cold). The model bench takes 6.6 to 8.5 CPU-minutes a corner, 5.3 to 6.1 of them in its 140-cycle transistor trim. The logic flow takes about 10 CPU-minutes.
+The 1136-cycle modulator bench is the longest run of CI. Its trim ends at cycle 73 to 75, and its pacer holds the step at 0.5 ns or less until then. In the clean-clone CI of commit 473db20 it printed 290.4 to 292.6 timepoints a cycle at the four corners (496.0 to 505.2 in the trim, 275.6 to 278.5 after it), against 444.8 at tt and ff_hot for the uniform 0.5 ns limit (`signoff sim` of the unpaced deck, 24 December). Without the phase 1 breakpoints the paced deck took 271.6 to 274.6 (CI of commit abf4953), but two flash latches turned over at ss_hot. Every corner of both paced CI runs and both uniform runs counted the trim with every compare resolved, with no wrong flash code. The modulator runs took 38 to 40 minutes wall each in the first CI run and 52 to 53 in the second, which shared the machine, against 54 to 56 for the uniform limit in the CI of commit 3cafa31. The 140-cycle trim bench keeps its uniform 0.5 ns limit and runs 34 times (30 mismatch seeds at ss_cold). The model bench takes 6.6 to 8.5 CPU-minutes a corner, 5.3 to 6.1 of them in its 140-cycle transistor trim. The logic flow takes about 10 CPU-minutes.
 
 The locked rows start the four modulator runs first, since signoff starts runs in row order. The planted faults rerun the trim bench (trim_error), the model bench (leakage_drop), the start-up bench and the logic testbench at their corners.
 
-`.ci/run` prints the CPU time of the sign-off runs and of the whole CI beside their wall time. A machine with two cores must finish CI within 120 minutes, which needs the whole run within about 200 CPU-minutes. The whole-circuit runs alone need about 270, so this is not met (ci_cpu in signoff/pending).
+`.ci/run` prints the CPU time of the sign-off runs and of the whole CI beside their wall time. The clean-clone CI of commit 473db20 on this 8-core machine ended green in 74.7 minutes wall and 477.5 CPU-minutes (sign-off 73.8 minutes and 476.4 CPU-minutes, spec check 59.4 minutes, faults 14.4 minutes). Its first 8 minutes shared the machine with the end of the CI run of commit abf4953, and two 330-cycle convergence runs shared it for about 26 minutes after that. The four modulator runs started first and were the longest runs, 52 to 53 minutes each. That earlier run, on a machine otherwise idle until its faults phase and without the phase 1 breakpoints in the modulator bench, took 60.4 minutes wall and 394.4 CPU-minutes (spec check 44.4 minutes, faults 14.9 minutes) and failed strobe_low_modulator at ss_hot. Against the 92.5 minutes and 518.4 CPU-minutes of commit 3cafa31, we estimate the savings as follows. The reordered rows let the modulator runs start at once instead of after the 34 trim runs, about 15 minutes of wall time at eight trim runs at a time. The step pacer took a modulator run from 54 to 56 minutes to 38 to 40 minutes in that run, and the phase 1 breakpoints gave back part of that. The faults phase took as long as before (14 to 15 minutes), but about 52 CPU-minutes against about 60, with the trim bench and the 7-minute model bench in place of the 15-minute model bench. Neither run met the aim of 60 minutes on eight cores. A machine with two cores must finish CI within 120 minutes, which needs the whole run within about 200 CPU-minutes. The whole-circuit runs alone need about 270, so this is not met (ci_cpu in signoff/pending).
 
 ## Layout of the repository
 

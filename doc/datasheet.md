@@ -64,11 +64,11 @@ Figures are the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.
 | Model counts against the transistor counts | every corner | within 1 | trim | model |
 | Trim estimate against the fitted pole error | every corner | within 0.4 to 1.9 % | after trim | transistors, trim bench |
 | Trim estimate, 30 mismatch seeds | ss, 1.62 V, -40 C | within 3.6 % in 30 of 30 seeds | after trim | transistors, trim bench |
-| SNDR of Y, -10 dBFS, 1024 cycles | tt | 66.2 dB | after the on-chip trim | transistors, modulator bench at tt |
-| SNDR of Y, -10 dBFS, 1024 cycles | every corner | 66.2 dB or more | after the on-chip trim | transistors, modulator bench |
-| SNDR of Y, -10 dBFS, 1024 cycles | tt | 64.1 dB | before trim | transistors, modulator bench at tt |
-| SNDR of V1 alone, -10 dBFS, 1024 cycles | tt | 59.5 dB | not applicable | transistors, modulator bench at tt |
-| Analog supply power | tt, normal operation | 0.379 mW | not applicable | transistors, modulator bench |
+| SNDR of Y, -10 dBFS, 1024 cycles | tt | 67.1 dB | after the on-chip trim | transistors, modulator bench at tt |
+| SNDR of Y, -10 dBFS, 1024 cycles | every corner | 67.1 dB or more | after the on-chip trim | transistors, modulator bench |
+| SNDR of Y, -10 dBFS, 1024 cycles | tt | 65.8 dB | before trim | transistors, modulator bench at tt |
+| SNDR of V1 alone, -10 dBFS, 1024 cycles | tt | 67.8 dB | not applicable | transistors, modulator bench at tt |
+| Analog supply power | tt, normal operation | 0.380 mW | not applicable | transistors, modulator bench |
 | OTA DC gain | every corner | 32.5 to 33.0 dB | not applicable | extracted OTA |
 | Integrator settling to 0.1 % | 0.5 V differential step | 46.9 ns or less | not applicable | extracted OTA |
 | Phase margin, differential and CMFB | lowest of φ1 and φ2 | 70.1° and 94.3° or more | not applicable | extracted OTA |
@@ -77,7 +77,7 @@ Figures are the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.
 | Comparator decision time | 2 mV overdrive | 5.1 ns or less | not applicable | transistors, comparators bench |
 | Logic timing, routed | slow and fast corners, 5 % derate | setup slack 123.6 ns, hold slack 0.136 ns | not applicable | OpenROAD, sky130hd |
 
-Every figure comes from the clean-clone CI run of commit 3cafa31, which the README names. The model figures equal those of the `signoff sim` runs of the model bench at the four corners on the same tree, and the spectrum of the transistors below comes from a `signoff sim` run of the modulator bench at tt on that tree, whose figures also equal CI's. The model SNDR after trim is 0.23 dB short of the specification's 70 dB at ff_hot. Noise-free it reads 72.8 to 74.2 dB, and the noise of Cs and of the OTA takes the rest. The 1024-cycle transistor records keep only eight in-band bins, so they show function, and the trim's worth is read from the model.
+Every figure comes from the clean-clone CI run of commit 473db20, which the README names, and the spectrum of the transistors below comes from that run's modulator bench at tt. The model SNDR after trim is 0.30 dB short of the specification's 70 dB at ss_hot. Noise-free it reads 73.3 to 73.4 dB, and the noise of Cs and of the OTA takes the rest. The 1024-cycle transistor records keep only eight in-band bins, so they show function, and the trim's worth is read from the model.
 
 ## Trim procedure for the production tester
 

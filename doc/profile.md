@@ -144,6 +144,6 @@ The trim needs the 0.5 ns limit for the charge that INT1 keeps over its compares
 | Three sines 120 degrees apart, 255 MHz | 0.477 ns | 0.556 ns | 409 |
 | Three sines 120 degrees apart, 270 MHz | 0.452 ns | 0.522 ns | 432 |
 
-The bench uses three sines at 280 MHz. On the first 330 cycles of the tt and ff_hot modulator decks (ngspice alone on copies of the `signoff sim` decks, with other runs sharing the machine) the trim ended at cycle 75 and took 490 and 487 timepoints a cycle, its longest step was 0.5 ns or less, and normal operation took 259 and 256 at the 1 ns limit. The first 140 cycles of the trim bench at 0.5 ns took 469 timepoints a cycle in the trim, so the pacer costs about 4 % more points there than the uniform limit. Over the 1136-cycle bench that comes to about 273 timepoints a cycle against 447.
+The bench uses three sines at 280 MHz. On the first 330 cycles of the tt and ff_hot modulator decks (ngspice alone on copies of the `signoff sim` decks, with other runs sharing the machine) the trim ended at cycle 75 and took 490 and 487 timepoints a cycle, its longest step was 0.5 ns or less, and normal operation took 259 and 256 at the 1 ns limit. The first 140 cycles of the trim bench at 0.5 ns took 469 timepoints a cycle in the trim, so the pacer costs about 4 % more points there than the uniform limit. Over the 1136-cycle bench that came to 271.6 to 274.6 timepoints a cycle against 444.8 (CI of commit abf4953). The breakpoints before each phase 1 edge, added after two flash latches turned over there at ss_hot, raised it to 290.4 to 292.6 at the four corners (CI of commit 473db20).
 
 The trim bench keeps its uniform 0.5 ns limit. Its 32-cycle fit of β after the trim is the reference of trim_error, and at tt the same pacer with a 1 ns limit after TRIM_DONE moved that fit by 0.23 % and the held output common mode by 2.6 mV, for 14 % fewer timepoints.
