@@ -1,6 +1,7 @@
 import numpy as np
 
 POINTS_PER_CYCLE = 32
+PERIOD = 195.3125e-9
 
 
 def read(path):

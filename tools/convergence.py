@@ -29,7 +29,6 @@ sys.path.insert(0, str(ROOT))
 from analysis import capture, decisions, record  # noqa: E402
 
 CODE_ALLOWANCE = 0.015
-PERIOD = 195.3125e-9
 FLASH_OUTPUTS = {"modulator": list(record.FLASH_OUTPUTS), "trim": ["v1"]}
 REPORT = ROOT / "doc" / "convergence.md"
 HEADER = """# Convergence runs
@@ -92,7 +91,7 @@ def figures(folder, bench, cycles, supply):
     end = grid.first + capture.POINTS_PER_CYCLE * cycles - 1
     window = record.latches(folder, until=columns["time"][min(end, len(columns["time"]) - 1)])
     changes = decisions.comparator_changes(window, FLASH_OUTPUTS[bench], supply)
-    timepoints, _, _ = record.timepoints_per_cycle(window["time"], PERIOD)
+    timepoints, _, _ = record.timepoints_per_cycle(window["time"], capture.PERIOD)
     return counts, wrong, changes, timepoints
 
 

@@ -11,7 +11,6 @@ from analysis import capture, decisions, record, spectrum, trim  # noqa: E402
 RECORD = 1024
 TONE_BIN = 3
 OSR = 64
-PERIOD = 195.3125e-9
 # Comparator offset (3 sigma) plus kickback, in volts on X
 CODE_ALLOWANCE = 0.015
 
@@ -51,7 +50,8 @@ def main(folder):
 
     # Every comparator decision resolved: no flash or trim latch moves while its strobe is low, and
     # every trim compare, so every count, agrees with the held INT1 against its tap
-    strobe_low = decisions.comparator_changes(record.latches(folder), record.FLASH_OUTPUTS, supply)
+    latches = record.latches(folder)
+    strobe_low = decisions.comparator_changes(latches, record.FLASH_OUTPUTS, supply)
     print(f"strobe_low_changes = {strobe_low}", flush=True)
     trim_errors = decisions.trim_check(record.trim_compares(cycles, supply),
                                        os.environ.get("SIGNOFF_SEED"))
@@ -71,8 +71,7 @@ def main(folder):
 
     # Solver cost, split where the trim hands over to normal operation
     exit_time = columns["time"][cycles.first + capture.POINTS_PER_CYCLE * exit_cycle]
-    whole, in_trim, after_trim = record.timepoints_per_cycle(record.latches(folder)["time"], PERIOD,
-                                                             exit_time)
+    whole, in_trim, after_trim = record.timepoints_per_cycle(latches["time"], capture.PERIOD, exit_time)
     print(f"timepoints_per_cycle = {whole:.1f}")
     print(f"timepoints_per_cycle_trim = {in_trim:.1f}")
     print(f"timepoints_per_cycle_normal = {after_trim:.1f}")
