@@ -168,7 +168,7 @@ Changes made while the blocks were built, each checked against the same kind of 
        (strb_delay_ns, clock_nonoverlap)
    * - A5
      - RST_N and TRIM_START can come from another clock domain. Unsynchronized, a release or
-       a request near a CLK edge can leave the state and timer registers split.
+       a request near an SCLK edge can leave the state and timer registers split.
      - S
      - Two-flop synchronizers on TRIM_START and on the release of RST_N in the sequencer and
        the corrector, and on HOST_WRITE in the corrector. They delay the first precharge by
@@ -375,8 +375,8 @@ of this landing, and a finding whose fix is planned but not built is not covered
 Review of the model landing
 ---------------------------
 
-Finding M4 and the minor point on the model bench's two processes. Status is that of this
-landing.
+Finding M4 and the minor points on the model bench's two processes and on the logic's clock
+in the documents. Status is that of this landing.
 
 .. list-table::
    :header-rows: 1
@@ -413,3 +413,9 @@ landing.
        bench's folder.
      - model bench at the four corners (6.6 to 8.5 CPU-minutes a corner with other runs on the
        machine, against 14.2 at tt before)
+   * - M-minor
+     - README and datasheet clocked the logic from the CLK pin, so its controls change while
+       φ2 is high and move N+ and N- apart.
+     - M
+     - Both name SCLK, as every whole-circuit bench wires it.
+     - Not covered yet.

@@ -15,11 +15,11 @@ The OTA's finite gain makes each integrator leak by β ≈ (Cs/Cf)/A per cycle. 
 
 ## Digital logic
 
-The digital top (rtl/modulator_logic.sv) holds the trim sequencer and the corrector. Both run on the rising edge of CLK. The corrector samples THERM on every rising edge, and V1, V3, Y and BETA_VALID of that sample appear on the next rising edge, all four for the same sample. Y follows Y[n] = V3[n] + 2p·e[n-1] - p²·e[n-2], with e = V1 - V3 and p = 1 - β̂. After reset the error history is zero, so the first sample after reset gives Y = V3.
+The digital top (rtl/modulator_logic.sv) holds the trim sequencer and the corrector. Both run on the rising edge of SCLK, the φ1 clock that the analog core brings out, and never on the CLK pin. Clocked from the pin, the trim controls change while φ2 is still high, which moves N+ and N- apart. The corrector samples THERM on every rising edge, and V1, V3, Y and BETA_VALID of that sample appear on the next rising edge, all four for the same sample. Y follows Y[n] = V3[n] + 2p·e[n-1] - p²·e[n-2], with e = V1 - V3 and p = 1 - β̂. After reset the error history is zero, so the first sample after reset gives Y = V3.
 
 | Pin | Direction | Use |
 |---|---|---|
-| CLK | input | 5.12 MHz sampling clock |
+| CLK | input | SCLK from the analog core (φ1, 5.12 MHz) |
 | RST_N | input | reset, active low, asserted at once and released through a two-flop synchronizer |
 | TRIM_START | input | trim request on its rising edge, through a two-flop synchronizer |
 | TRIMCMP | input | trim comparator Q |
@@ -50,7 +50,7 @@ Three rules choose the counts that set β̂:
 
 Each new pair in range starts the estimate afresh. x = 2 ln(4/3) / (N+ + N-) comes from a restoring division, and β̂ = x - x²/2 + x³/6 and p² from three shift-add products each, all with 32 fraction bits. This takes 160 cycles, during which β̂ is zero and BETA_VALID is low. BETA_VALID rises 165 cycles after HOST_WRITE and 162 cycles after TRIM_DONE. Over every count sum from 16 to 1020 (Nav 8 to 510), the worst error of β̂ against 1 - 0.75^(1/Nav) is 1.95e-6 relative, at Nav = 8, where the series is cut. Rounding Y to 2^-16 adds noise about 122 dB below full scale in band, and Y stays within ±14 for any THERM code.
 
-HOST_DATA and HOST_SELECT are not synchronized. They must be steady while HOST_WRITE is high, and HOST_WRITE must stay high and then low for at least three CLK periods each. Reset is released on the second rising edge after RST_N rises, so THERM is first sampled on the third. A TRIM_START edge reaches the sequencer two cycles after the pin, which puts the first precharge WAIT + 3 cycles after the first edge that samples TRIM_START high. In the whole-circuit benches TRIM_START rises one cycle after RST_N, while the reset synchronizer is still releasing, so there the first precharge moved from cycle 21 to cycle 24.
+HOST_DATA and HOST_SELECT are not synchronized. They must be steady while HOST_WRITE is high, and HOST_WRITE must stay high and then low for at least three SCLK periods each. Reset is released on the second rising edge after RST_N rises, so THERM is first sampled on the third. A TRIM_START edge reaches the sequencer two cycles after the pin, which puts the first precharge WAIT + 3 cycles after the first edge that samples TRIM_START high. In the whole-circuit benches TRIM_START rises one cycle after RST_N, while the reset synchronizer is still releasing, so there the first precharge moved from cycle 21 to cycle 24.
 
 `make -s logic-bench` runs three testbenches in Icarus and prints their total failures and unknown outputs. Two are the sequencer's own testbench, with the chopper off and at a 3-cycle period. The third is tests/rtl/corrector_tb.sv, which drives the digital top with the sequencer's behavioural trim model. It plays four recorded runs of the ideal loop (tests/cases/corrector_*.txt, written by tools/generate_corrector_cases.py), one of them with a bubble in every 16th code. Every Y is compared with the float corrector within 0.6 LSB, which is the 0.5 LSB rounding plus under 0.05 LSB from the error of β̂. Only the two samples after a break in the record are skipped. The testbench also covers the source rule and reset in operation, and it sweeps β̂ over every count sum. On this tree the bench reads 0 failures and 0 unknown outputs.
 

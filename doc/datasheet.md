@@ -26,7 +26,7 @@ The OTA runs at a low gain (about 33 dB) to save power and headroom. Each integr
 | N_PLUS[8:0], N_MINUS[8:0] | output | VDDD | counts of the last trim |
 | TRIM_DONE, TRIM_FAIL, TRIM_VALID | output | VDDD | trim status |
 
-V1, V3, Y and BETA_VALID of one sample appear together on the rising CLK edge after the flash is strobed. HOST_DATA and HOST_SELECT are not synchronized, so they must be steady while HOST_WRITE is high, and HOST_WRITE must stay high and then low for at least three CLK periods each.
+V1, V3, Y and BETA_VALID of one sample appear together on the rising edge of SCLK, the φ1 clock that the IP derives from CLK, after the flash is strobed. HOST_DATA and HOST_SELECT are not synchronized, so they must be steady while HOST_WRITE is high, and HOST_WRITE must stay high and then low for at least three SCLK periods each.
 
 ## Registers
 
@@ -48,6 +48,8 @@ A new pair starts the estimate afresh. β̂ takes 160 cycles to compute, during 
 Each DAC transfer draws a signal-dependent charge from REFP and REFN into the 4 pF of on-chip decoupling, which moves them by about 60 mV. The source resistance R must let them recover within phase 2, which lasts 92 ns, so τ = R·4 pF must stay well below it. Every bench drives the references from 50 Ω (τ = 0.2 ns), and the IP is specified for 50 Ω or less. A hand estimate puts the residue 100 dB below full scale up to about 2.5 kΩ. No run has swept R yet, so no larger source resistance is specified.
 
 ## Performance
+
+Performance is given at -10 dBFS. The largest input that the loop converts is not yet measured, and a DC input at full scale overloads it (the second integrator leaves the flash's range) until the input falls again.
 
 Figures are the worst of the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V 85 C) unless a corner is named. The OTA core and its CMFB are simulated from their extracted layout, and every other block from its schematic with estimated wire loads. The transistor SNDR figures come from a 1024-cycle record with a Hann window, whose eight in-band bins make a single figure vary by several dB. The model figures come from 2¹⁷ cycles with a Blackman-Harris window, and they carry kT/C and the OTA's noise from .noise as seeded sequences, which is an estimate because ngspice has no periodic noise analysis. The sources are named under the table.
 
@@ -89,7 +91,7 @@ Every figure comes from the clean-clone CI run of commit 473db20, which the READ
 
 After every later reset, the host loads the stored counts back:
 
-1. Set HOST_SELECT low and HOST_DATA to N+, and hold HOST_WRITE high for three CLK periods or more, then low for three or more.
+1. Set HOST_SELECT low and HOST_DATA to N+, and hold HOST_WRITE high for three SCLK periods or more, then low for three or more.
 2. Do the same with HOST_SELECT high and HOST_DATA set to N-.
 3. Wait for BETA_VALID, about 165 cycles after the second write. Until then Y is corrected with β̂ = 0.
 
